@@ -1,0 +1,4 @@
+* ports
+.subckt ports a b
++ vss
+.ends

@@ -1,0 +1,2 @@
+rect m3 0 0 1 1
+rect metal9 0 0 1 1

@@ -1,0 +1,40 @@
+# Diotile
+
+Diotile designs switched-capacitor filters on SKY130 from their poles and zeros to signed-off layout. A cascade filter is sized by pairing and ordering its sections with L-infinity scaling, its capacitors are tiled from hand-drawn leaf cells into common-centroid MIM arrays with dummy rings, and each section is laid out whole with its op-amps and clock. The first section is the highest-Q biquad (N2/D5, form A) of the 9th-order LPF(N) of "A Method to Minimize Total Capacitance in Cascade Realization of SC Filters".
+
+Devices are sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 at 3.3 V, sky130_fd_pr__cap_mim_m3_1 and sky130_fd_pr__res_high_po. No kit cell is copied.
+
+## Set-up
+
+```
+make          # every layout and netlist, under build/
+make test     # every test
+```
+
+`make signoff` runs the sign-off configurations in `signoff/`.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| Magic | drawing the cells, DRC and extraction |
+| netgen | LVS |
+| KLayout | the kit's DRC deck, array structure checks |
+| ngspice | every bench |
+| tclsh with tcllib and tcltest | the sizing tool, post-processing and tests |
+| python3 with numpy | the independent sizing checker only |
+| `signoff` | sign-off |
+
+The PDK is found through `PDK_ROOT`, which must hold `sky130A`.
+
+`signoff` is the project's sign-off and must be on the PATH. A design is signed off only when the last line of `signoff run signoff/NAME.toml` is SIGNOFF PASS. Items that are not met yet are listed in `signoff/pending`, and the locked specification is kept in `signoff/*.limits.toml`, which is never edited here.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `cells/` | one Magic Tcl drawing script and one SPICE subcircuit per leaf cell |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tests/` | tcltest suites with `cases/` and `fixtures/` |
+| `doc/` | datasheets and reports |
