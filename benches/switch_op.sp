@@ -17,8 +17,9 @@ Xdut a b on off vdd 0 switch_pair
 op
 let ron_mid_kohm = 1m / abs(i(vstep)) / 1k
 print ron_mid_kohm
-print @m.xdut.xmn.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xdut.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-print @m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[gds]
-print @m.xdut.xmn.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xmp.msky130_fd_pr__pfet_g5v0d10v5[vgs]
+print @m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+print @m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+print @m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vgs] @m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gds]
+print @m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vgs] @m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[gds]
 .endc
 .end
