@@ -11,6 +11,7 @@ vstep b far 1m
 Xdut a b on off vdd 0 switch_pair
 
 .control
+set num_threads=1
 dc vsweep -0.6 0.6 0.01
 let ron = 1m / abs(i(vstep))
 let ron_kohm = vecmax(ron) / 1k

@@ -14,6 +14,7 @@ vstep b a 1m
 Xdut a b on off vdd 0 switch_pair
 
 .control
+set num_threads=1
 op
 let ron_mid_kohm = 1m / abs(i(vstep)) / 1k
 print ron_mid_kohm
