@@ -1,0 +1,29 @@
+Continuous integration
+======================
+
+``.ci/run`` installs Debian's tcl and tcllib, checks that magic, netgen, klayout, ngspice, signoff and tclsh are on the PATH and that ``PDK_ROOT`` holds sky130A, and then runs ``make test``, ``make all`` and ``signoff run signoff/tiles.toml``. It prints ``signoff/pending`` at the end and fails when any step fails. A verdict of SIGNOFF OPEN passes, because every item that fails under it is listed in ``signoff/pending``.
+
+CI must end within 60 minutes on 2 cores, with at least 10 minutes to spare.
+
+Measured time
+-------------
+
+The run was timed on a clean clone beside a copy of the shared folder, with an empty HOME and two cores pinned::
+
+   git clone . /tmp/citest/main
+   cd /tmp/citest/main
+   HOME=$(mktemp -d) CI=true /usr/bin/time taskset -c 0,1 bash .ci/run
+
+.. list-table::
+   :header-rows: 1
+
+   * - date
+     - contents
+     - wall time (s)
+     - user time (s)
+   * - 2026-12-23
+     - tests (21), three leaf cells drawn, tiles sign-off with the switch bench at three corners
+     - 13.9
+     - 13.4
+
+tcl and tcllib were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.
