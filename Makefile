@@ -1,17 +1,34 @@
 CELLS := mim_unit mim_dummy switch_pair
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
+FILTERS := lpf9n hpf11n
+SIZING := $(FILTERS:%=build/sizing/%.json)
+SIZING_SOURCES := sizing/size $(wildcard sizing/*.tcl)
 
-.PHONY: all layouts test signoff switch-op clean
+.PHONY: all layouts sizing check-sizing test signoff switch-op clean
 
-all: layouts
+all: layouts build/sizing/lpf9n.json
 
 layouts: $(LAYOUTS)
 
 build/mag/%.mag: cells/%.tcl cells/lib.tcl cells/draw.tcl cells/draw
 	cells/draw $< build/mag
 
+sizing: $(SIZING)
+
+build/sizing/%.json: tests/fixtures/%.filter $(SIZING_SOURCES)
+	sizing/size $< build/sizing
+
+# every result is checked, so that one failure does not hide the next
+check-sizing: $(SIZING)
+	@status=0; for filter in $(FILTERS); do \
+	    python3 checker/check_sizing.py tests/fixtures/$$filter.filter build/sizing/$$filter.json || status=1; \
+	done; exit $$status
+
 test:
-	tclsh tests/all.tcl
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	python3 -m pytest -q -p no:cacheprovider checker || status=1; \
+	exit $$status
 
 signoff: layouts
 	signoff run signoff/tiles.toml

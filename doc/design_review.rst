@@ -135,6 +135,15 @@ ss_cold and ff_hot, and holds mim_unit, mim_dummy and switch_pair DRC, LVS and P
 These are the cells from which the arrays and every switch of the section are
 built.
 
+The sizing tool (``doc/sizing.rst``) gives N2/D5 of the built form-A
+assignment a group 1 of C10 : C11 : C13 = 1 : 1.756 : 1.756, as DR-10 of the
+plan states, and ``tests/sizing.test`` holds that figure. It also gives the
+section's gains from its own input as 61.23 to v1 and 23.38 to vout. DR-6
+used 31 and 19, which the tool reproduces for the paper's own assignment
+(31.05 and 18.94). For the same sampling capacitor the kT/C noise of C11 and
+C13 at vout is therefore 1.8 dB above the DR-6 estimate, and the quantisation
+must size group 1 from the tool's gains.
+
 Second review
 -------------
 

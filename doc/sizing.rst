@@ -1,0 +1,334 @@
+Cascade sizing
+==============
+
+The sizing tool turns the zeros and poles of an odd-order elliptic SC filter into the capacitor tables of a cascade of Martin-Sedra biquads and one first-order section, following *A Method to Minimize Total Capacitance in Cascade Realization of SC Filters*. It pairs every biquad zero with a biquad pole, orders the sections, scales every op-amp output to an L-infinity peak of 1 from the filter input and normalises each charge group to its smallest capacitor. It then searches every assignment for the least total capacitance, and also the smaller set that the pairing rules of section 4 of the paper allow. An independent numpy checker holds every result.
+
+The tool is a Tcl package in ``sizing/`` with the command ``sizing/size DESCRIPTION OUTDIR``, which writes ``NAME.json`` and ``NAME.report`` into ``OUTDIR``. Both files are written under temporary names and renamed together at the end, so a run that fails leaves the last good result in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - does
+   * - ``make``
+     - sizes the 9th-order LPF(N) into ``build/sizing/lpf9n.json``, with the layouts
+   * - ``make sizing``
+     - sizes the 9th-order LPF(N) and the 11th-order HPF(N)
+   * - ``make check-sizing``
+     - runs ``checker/check_sizing.py`` on both results
+   * - ``make test``
+     - the tcltest suites (``tests/sizing.test`` among them) and the checker's pytest tests
+
+Filter description
+------------------
+
+A description is a text file with one item per line. Blank lines and lines that start with ``#`` are skipped, and the filter's name is the file's root name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - meaning
+   * - ``fs 1e6``
+     - sampling frequency in Hz, exactly once
+   * - ``zero N2 79.7``
+     - the zero pair at exp(+-j 79.7 deg) on the unit circle, 0 to 180 deg
+   * - ``pole D5 0.989 39.2``
+     - the pole pair at 0.989 exp(+-j 39.2 deg), radius above 0 and below 1, 0 to 180 deg
+   * - ``first N1 D1``
+     - the first-order pair, at most once; its zero and pole lie at 0 or 180 deg
+   * - ``reference A 142.2``
+     - the paper's least total for a form, printed for comparison only
+   * - ``assignment A N5/D2 N4/D3 N2/D5 N3/D4 N1/D1``
+     - an assignment in cascade order that is sized and reported beside the searches
+
+Names must be unique and zeros and poles equal in number. The zeros and poles outside the first-order pair make the M biquads, with 2 to 5 allowed because the pairing rules need two and the 11th order already has 86400 assignments. A line that cannot be read, a number that is not a plain decimal (``nan``, ``48,0``), a radius of 0 or of 1 or more, an angle outside 0 to 180 deg, unequal counts, a repeated name, a first-order pair off the real axis and an assignment that does not use every zero and pole exactly once all stop the tool with exit status 2. The message names the file and line, and no result is written.
+
+``tests/fixtures/lpf9n.filter`` (Table 3 of the paper, with the minima of Table 6 and the assignments of Table 5) and ``tests/fixtures/hpf11n.filter`` (Table 4, with Table 6) are written by ``tclsh tests/fixtures/extract_tables.tcl PAPER tests/fixtures`` from the project's copy of the paper. The paper gives frequencies as fractions of fs, so fs is the project's 1 MHz clock.
+
+Sections
+--------
+
+Biquads
+~~~~~~~
+
+Each biquad is the Martin-Sedra circuit of section 2.1 of the paper, with the unscaled capacitors of Table 1 and C10 = C20 = 1. Form A has C12 = C14 = 0 and form B has C21 = C14 = 0. The transfer from the section input to the first op-amp output (v1) is H1(z) of eq. (2a), and to the second (vout) H(z) of eq. (2b). With Table 1, H(z) = -(1 - 2 cos tz z^-1 + z^-2) / (1 - 2 r cos tp z^-1 + r^2 z^-2). Charge group 1 is C10 to C14 and group 2 is C20 to C23.
+
+First-order section
+~~~~~~~~~~~~~~~~~~~
+
+The first-order pair is realised by one integrator with the integrating capacitor C0 from the virtual ground to vout. Samples n are taken at the end of phi1, and the section ahead holds the input from the end of phi1, so the input is vin(n-1) during phi2 of period n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - connection
+   * - C0
+     - integrating, virtual ground to vout
+   * - C1
+     - unswitched, vin to the virtual ground
+   * - C2
+     - samples vin in phi1 and delivers it inverted in the same phase
+   * - C3
+     - samples vin in phi2 (vin(n-1)) and delivers it inverted
+   * - C4
+     - damping, vout to the virtual ground in phi1
+   * - C5
+     - samples vout at the end of phi1 and delivers it inverted in the next phi2
+
+The charge balance at the virtual ground is::
+
+   C0 [vo(n) - vo(n-1)] = -C1 [vi(n) - vi(n-1)] - C2 vi(n) - C3 vi(n-1) - C4 vo(n) - C5 vo(n-1)
+
+   H(z) = -[(C1 + C2) - (C1 - C3) z^-1] / [(C0 + C4) - (C0 - C5) z^-1]
+
+For a zero z0 of +1 (0 deg) or -1 (180 deg) and a real pole p (+r at 0 deg, -r at 180 deg), the unscaled values with C0 = 1 are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - values
+   * - p > 0
+     - C4 = (1 - p)/p, C5 = 0, D0 = 1/p
+   * - p <= 0
+     - C4 = 0, C5 = 1 - p, D0 = 1
+   * - z0 = +1
+     - C1 = D0, C2 = C3 = 0
+   * - z0 = -1
+     - C1 = 0, C2 = C3 = D0
+
+which gives H(z) = -(1 - z0 z^-1)/(1 - p z^-1). The output scale k divides C0, C4 and C5, and the input's scale divides C1, C2 and C3. All six capacitors form one charge group.
+
+C3 and C5 deliver their charge in phi2, so vout is valid only at the end of phi1, where the next section must sample it. C5 is needed only for a pole on the negative real axis (the 11th-order HPF(N) has p = -0.669). Its sampling plate is switched between vout and the virtual ground, so the parasitic capacitance of that plate adds to C5. That branch is therefore not insensitive to strays, and it must get the MIM top plate when the cascade is drawn. The first-order section is sized here and is not drawn in this release.
+
+Scaling and normalisation
+-------------------------
+
+F_i is the transfer from the filter input to op-amp output i, and P is the unscaled product of the sections ahead. The scale factors of a section are k1 = 1/max|P H1| and k2 = 1/max|P H| (k = 1/max|P H| for the first-order section), over w in [0, pi]. k_in is the scale of the section's input, which is the k2 or k of the section ahead and 1 for the first. The capacitors are scaled by eqs. (10) to (13): C10 and C22 by 1/k1, C11, C12, C20 and C21 by 1/k2, and C13, C14 and C23 by 1/k_in. Each charge group is then divided by its smallest non-zero capacitor (eqs. (14) to (16)), and the section total is the sum of both groups.
+
+Peaks are found on a uniform grid over [0, pi] of 8192 intervals, or of more when the sharpest pole needs it, because the grid is doubled until the half-power bandwidth 2 (1 - r) spans 16 intervals (32768 at r = 0.999). Every local maximum of the grid, the ends included, is refined by 48 golden-section steps on its two neighbouring intervals, which leaves a bracket of about 1e-13 rad, and the largest is taken. Every lobe is refined because the passband ripples of a partial product are of nearly equal height. The peak of a single resonator agrees with 1/((1 - r^2) sin t) to 1e-9 in the tests at r = 0.989 and r = 0.9995.
+
+A section's scale factors depend only on the set of zeros and poles ahead of it and its own pair, not on the order of the sections ahead. The tool therefore keeps the log-magnitude of every partial product on the grid, keyed by that set and built from the set one pair smaller, and memoises every peak and section total by set and pair. For the 11th order this is 504 sets against 518400 section evaluations in the exhaustive search of one form.
+
+Searches
+--------
+
+An assignment is a pairing of the M biquad zeros with the M biquad poles, an order of the biquads and a place for the first-order section among the M + 1 places. The exhaustive search evaluates all M! M! (M + 1) of them: 2880 for the 9th order and 86400 for the 11th.
+
+The constrained search applies the two rules of section 4 of the paper, derived from the description. The poles are ranked by Q = sqrt(ln(r)^2 + tp^2)/(-2 ln r) with tp in radians, which is the Q of the s-plane pole s = ln z. The highest-Q pole takes biquad position M - 1 and the second highest position M. The M - 2 zeros nearest in angle to the highest-Q pole and the M - 2 other poles fill positions 1 to M - 2 in any pairing and order, and the two remaining zeros go with the two highest-Q poles in either pairing. Equal Q or equal distance keeps the order of listing. This gives ((M - 2)!)^2 x 2 x (M + 1) assignments, 40 for the 9th order and 432 for the 11th, as in section 6 (3) of the paper. ``tests/cases/sizing_shuffled.filter`` lists the 9th-order filter in another order and with other names and gets the same rule and the same assignments.
+
+For each form the report gives the least total with its assignment and the second-least total, the share of assignments within 5% of the least total with and without the rules (the constrained share uses the exhaustive minimum), every section's scale factors, group totals and capacitors, and its L-infinity targets. The targets are the peak gains from the section's own input to v1 and vout with the normalised capacitors, which the section benches will read. The JSON result holds the same figures under ``forms.A`` and ``forms.B`` (``exhaustive``, ``constrained``, ``best``, ``constrained_best`` and, for a listed assignment, ``listed``).
+
+Results
+-------
+
+The figures below come from ``make sizing check-sizing`` on 2026-12-24, with both results passing the checker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter
+     - form
+     - least total
+     - second least
+     - within 5%, all
+     - least under the rules
+     - within 5%, rules
+     - Table 6
+   * - 9th-order LPF(N)
+     - A
+     - 138.303
+     - 138.644 (+0.246%)
+     - 27 of 2880 (0.94%)
+     - 138.303
+     - 22 of 40 (55%)
+     - 142.2
+   * - 9th-order LPF(N)
+     - B
+     - 115.033
+     - 115.385 (+0.306%)
+     - 25 of 2880 (0.87%)
+     - 115.033
+     - 22 of 40 (55%)
+     - 118.5
+   * - 11th-order HPF(N)
+     - A
+     - 244.387
+     - 244.840 (+0.185%)
+     - 994 of 86400 (1.15%)
+     - 246.935 (+1.04%)
+     - 123 of 432 (28.5%)
+     - 243.7
+   * - 11th-order HPF(N)
+     - B
+     - 410.620
+     - 411.150 (+0.129%)
+     - 1911 of 86400 (2.21%)
+     - 413.154 (+0.62%)
+     - 383 of 432 (88.7%)
+     - 405.4
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter
+     - form
+     - assignment with the least total
+   * - 9th-order LPF(N)
+     - A
+     - N4/D3 N1/D1 N5/D2 N2/D5 N3/D4
+   * - 9th-order LPF(N)
+     - B
+     - N5/D3 N1/D1 N4/D2 N2/D5 N3/D4
+   * - 11th-order HPF(N)
+     - A
+     - N5/D3 N1/D1 N6/D2 N4/D6 N3/D5 N2/D4
+   * - 11th-order HPF(N)
+     - B
+     - N6/D2 N5/D3 N2/D6 N4/D4 N3/D5 N1/D1
+
+The least totals lie 2.7% and 2.9% below Table 6 for the 9th order and 0.3% and 1.3% above it for the 11th. The order of the two forms agrees with section 6 (6) of the paper: form B is smaller for the narrow-band LPF(N) and form A for the HPF(N). Without the rules about 1% to 2% of the assignments lie within 5% of the least total, near the paper's 2%. The paper's 11th-order figure came from 2000 random assignments, where every one of the 86400 is evaluated here. Under the rules the share is 55% for the 9th order, but 28.5% for the 11th order in form A, below the "40% or more" of section 6 (3). For the 11th order the rules also miss the least total, which puts D6 at biquad position 3 in both forms where the rules fix it at 4. Their least total lies 1.04% above it in form A and 0.62% in form B.
+
+The section built in this release is N2/D5 of the 9th-order form-A assignment with the least total, at position 4. Its group 1 is C10 : C11 : C13 = 1 : 1.756 : 1.756 and its group 2 has C20 = 44.71, C21 = 1, C22 = 11.59 and C23 = 12.39, with targets of 61.23 (v1) and 23.38 (vout). The second-least form-A total lies 0.246% above the least, not 0.09% as the plan took from an earlier first-order section. Either gap is far above the checker's 1e-6.
+
+Comparison with Table 5
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The paper's own least-total assignments of Table 5 are listed in ``lpf9n.filter`` and sized beside the searches. Form B's is also the least total here, while form A's comes to 139.490, 0.86% above the form-A minimum found here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - section
+     - CT1 here
+     - CT2 here
+     - CT here
+     - CT1, Table 5
+     - CT2, Table 5
+     - CT, Table 5
+   * - A
+     - N5/D2
+     - 5.160
+     - 6.555
+     - 11.715
+     - 5.2
+     - 6.6
+     - 11.8
+   * - A
+     - N4/D3
+     - 3.185
+     - 9.393
+     - 12.578
+     - 3.2
+     - 9.3
+     - 12.5
+   * - A
+     - N2/D5
+     - 3.357
+     - 74.265
+     - 77.623
+     - 3.3
+     - 75.9
+     - 79.2
+   * - A
+     - N3/D4
+     - 6.353
+     - 24.391
+     - 30.744
+     - 6.5
+     - 24.4
+     - 30.9
+   * - A
+     - N1/D1
+     - 6.830
+     -
+     - 6.830
+     -
+     -
+     - 7.8
+   * - B
+     - N5/D3
+     - 6.505
+     - 4.880
+     - 11.384
+     - 6.5
+     - 4.9
+     - 11.4
+   * - B
+     - N1/D1
+     - 7.959
+     -
+     - 7.959
+     -
+     -
+     - 9.4
+   * - B
+     - N4/D2
+     - 5.905
+     - 6.540
+     - 12.445
+     - 6.0
+     - 6.6
+     - 12.6
+   * - B
+     - N2/D5
+     - 53.422
+     - 5.958
+     - 59.380
+     - 54.8
+     - 6.0
+     - 60.8
+   * - B
+     - N3/D4
+     - 19.444
+     - 4.421
+     - 23.865
+     - 19.9
+     - 4.4
+     - 24.3
+
+The biquads agree within 2.6%. The largest differences are in N2/D5, whose dominant group is set by 1 - r^2 of D5, and the paper gives r = 0.989 to three digits only (0.9885 to 0.9895 moves 1 - r^2 by 4.5%). The first-order sections differ by 12% and 15% because the paper does not give its circuit, and their totals are never used as targets. In the paper's form-A assignment, N2/D5 has targets of 31.05 (v1) and 18.94 (vout), which are the gains that DR-6 of the design review used. The assignment built here has 61.23 and 23.38, so the kT/C sizing of group 1 must use these.
+
+Checker
+-------
+
+``checker/check_sizing.py DESCRIPTION RESULT`` reads the description with its own parser and the result JSON, and checks in this order, so that the first difference found is the one printed:
+
+1. the result's copy of the zeros, poles and first-order pair, and its listed assignments, equal the description;
+2. its own enumeration of both searches and its own derivation of the rules give the result's counts and rule;
+3. for ``best``, ``constrained_best`` and ``listed`` of each form, every section's H(z) rebuilt from its capacitors by eq. (2b) (or the first-order equation above) has the description's poles as its monic denominator and a negative multiple of its zeros as its numerator, within 1e-6; the form's absent capacitors are 0, each group's smallest capacitor is 1 within 1e-9, and the group, section and assignment totals add up within 1e-9;
+4. cascading the sections' own H1(z) and H(z) from the capacitors, every op-amp output peaks at 1 within 1e-6 from the filter input; scale factors, targets and capacitors equal its own within 1e-6;
+5. its own brute force over every assignment gives the least total within 1e-6 (relative), the same assignment wherever the second least lies more than 1e-6 above it, the same second least, the counts within 5% and the constrained figures.
+
+Its peaks come from a grid of 2^15 + 1 points and a zoom around every grid maximum to a bracket below 1e-10 rad. A pass prints one line that starts with ``check-sizing: NAME: pass`` and exits 0. A difference exits 1 with a line that names the form, the assignment, the section and the figure, for example ``form A, best, section 1 (N5/D2): peak of vout from the filter input is 3.554370921, not 1 within 1e-6``. A missing or garbled input exits 2 and an internal error 3.
+
+The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds with ``make sizing`` and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. Applied by hand, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
+
+Run time
+--------
+
+The tool and the checker were each run three times on one pinned core, on 2026-12-24::
+
+   OPENBLAS_NUM_THREADS=1 taskset -c 3 sizing/size tests/fixtures/lpf9n.filter /tmp/timing
+   OPENBLAS_NUM_THREADS=1 taskset -c 3 python3 checker/check_sizing.py tests/fixtures/lpf9n.filter /tmp/timing/lpf9n.json
+
+and the same for hpf11n. The table gives the median wall time of each. The checker's time holds all of its checks, of which the brute force is one part. The Tcl tool takes about 2.9 times as long as the numpy checker for both filters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter
+     - Tcl tool (s)
+     - numpy checker (s)
+     - ratio
+   * - 9th-order LPF(N)
+     - 5.78
+     - 2.00
+     - 2.9
+   * - 11th-order HPF(N)
+     - 25.02
+     - 8.65
+     - 2.9

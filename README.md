@@ -7,11 +7,11 @@ Devices are sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 at 3.3
 ## Set-up
 
 ```
-make          # every layout and netlist, under build/
+make          # every layout and netlist and the sizing of the 9th-order LPF(N), under build/
 make test     # every test
 ```
 
-`make signoff` runs the sign-off configurations in `signoff/`.
+`make sizing` sizes both filters of `tests/fixtures/` (the 9th-order LPF(N) and the 11th-order HPF(N)) into `build/sizing/`, and `make check-sizing` holds both results to the independent checker. `make signoff` runs the sign-off configurations in `signoff/`.
 
 ## Tools
 
@@ -22,7 +22,8 @@ make test     # every test
 | KLayout | the kit's DRC deck, array structure checks |
 | ngspice | every bench |
 | tclsh with tcllib and tcltest | the sizing tool, post-processing and tests |
-| python3 with numpy | the independent sizing checker only |
+| python3 with numpy and pytest | the independent sizing checker and its tests only |
+| patch | the planted faults of the sign-off |
 | `signoff` | sign-off |
 
 The PDK is found through `PDK_ROOT`, which must hold `sky130A`.
@@ -33,8 +34,10 @@ The PDK is found through `PDK_ROOT`, which must hold `sky130A`.
 
 | path | contents |
 | --- | --- |
+| `sizing/` | the cascade sizing tool (Tcl package and the command `sizing/size`) |
+| `checker/` | the numpy checker of the sizing results and its pytest tests |
 | `cells/` | one Magic Tcl drawing script and one SPICE subcircuit per leaf cell |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tests/` | tcltest suites with `cases/` and `fixtures/` |
+| `tests/` | tcltest suites with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | datasheets and reports |
