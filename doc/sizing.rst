@@ -42,7 +42,7 @@ A description is a text file with one item per line. Blank lines and lines that 
    * - ``assignment A N5/D2 N4/D3 N2/D5 N3/D4 N1/D1``
      - an assignment in cascade order that is sized and reported beside the searches
 
-Names must be unique and zeros and poles equal in number. The zeros and poles outside the first-order pair make the M biquads, with 2 to 5 allowed because the pairing rules need two and the 11th order already has 86400 assignments. A line that cannot be read, a number that is not a plain decimal (``nan``, ``48,0``), a radius of 0 or of 1 or more, an angle outside 0 to 180 deg, unequal counts, a repeated name, a first-order pair off the real axis and an assignment that does not use every zero and pole exactly once all stop the tool with exit status 2. The message names the file and line, and no result is written.
+Names must be unique and zeros and poles equal in number. The zeros and poles outside the first-order pair make the M biquads, with 2 to 5 allowed because the pairing rules need two and the 11th order already has 86400 assignments. A line that cannot be read, a number that is not a plain decimal (``nan``, ``48,0``), a radius of 0 or of 1 or more, a radius so near 1 that its peak would need a grid of more than 2^20 intervals (above r = 0.99997), an angle outside 0 to 180 deg, unequal counts, a repeated name, a first-order pair off the real axis and an assignment that does not use every zero and pole exactly once all stop the tool with exit status 2. The message names the file and line, and no result is written.
 
 ``tests/fixtures/lpf9n.filter`` (Table 3 of the paper, with the minima of Table 6 and the assignments of Table 5) and ``tests/fixtures/hpf11n.filter`` (Table 4, with Table 6) are written by ``tclsh tests/fixtures/extract_tables.tcl PAPER tests/fixtures`` from the project's copy of the paper. The paper gives frequencies as fractions of fs, so fs is the project's 1 MHz clock.
 
@@ -305,7 +305,7 @@ Checker
 
 Its peaks come from a grid of 2^15 + 1 points and a zoom around every grid maximum to a bracket below 1e-10 rad. A pass prints one line that starts with ``check-sizing: NAME: pass`` and exits 0. A difference exits 1 with a line that names the form, the assignment, the section and the figure, for example ``form A, best, section 1 (N5/D2): peak of vout from the filter input is 3.554370921, not 1 within 1e-6``. A missing or garbled input exits 2 and an internal error 3.
 
-The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds with ``make sizing`` and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. Applied by hand, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
+The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds with ``make sizing`` and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. On a copy with the patch applied, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
 
 Run time
 --------

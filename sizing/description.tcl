@@ -2,6 +2,8 @@ namespace eval ::diotile::sizing {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable name_pattern {^[A-Za-z][A-Za-z0-9_]*$}
     variable most_biquads 5
+    # a finer grid than this is refused, not built
+    variable most_intervals 1048576
 }
 
 proc ::diotile::sizing::number {path line_number what text} {
@@ -16,6 +18,7 @@ proc ::diotile::sizing::number {path line_number what text} {
 proc ::diotile::sizing::read_description {path} {
     variable name_pattern
     variable most_biquads
+    variable most_intervals
     if {![file isfile $path] || ![file readable $path]} {
         error "$path: no such file"
     }
@@ -72,6 +75,9 @@ proc ::diotile::sizing::read_description {path} {
                 set angle [number $path $line_number "angle of $name" $angle_text]
                 if {$radius <= 0 || $radius >= 1} {
                     error "$where: pole $name radius $radius_text must lie between 0 and 1, both excluded"
+                }
+                if {[grid_intervals $radius] > $most_intervals} {
+                    error "$where: pole $name radius $radius_text is too near 1, its peak needs more than $most_intervals grid intervals"
                 }
                 if {$angle < 0 || $angle > 180} {
                     error "$where: pole $name angle $angle_text lies outside 0 to 180 degrees"

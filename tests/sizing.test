@@ -35,6 +35,7 @@ proc relative {a b} {
 foreach {name message} {
     radius_one      {*sizing_radius_one.filter:8: pole D3 radius 1.0 must lie between 0 and 1*}
     radius_zero     {*sizing_radius_zero.filter:7: pole D2 radius 0 must lie between 0 and 1*}
+    radius_sharp    {*sizing_radius_sharp.filter:8: pole D3 radius 0.99998 is too near 1, its peak needs more than 1048576 grid intervals*}
     zero_angle      {*sizing_zero_angle.filter:4: zero N2 angle 180.1 lies outside 0 to 180 degrees*}
     pole_angle      {*sizing_pole_angle.filter:7: pole D2 angle -0.1 lies outside 0 to 180 degrees*}
     unequal         {*sizing_unequal.filter: 4 zeros but 3 poles*}
@@ -54,6 +55,10 @@ foreach {name message} {
         ::diotile::sizing::read_description [file join $cases sizing_$name.filter]
     } -returnCodes error -match glob -result $message
 }
+
+test sizing-radius-limit {r = 0.99997 still fits the finest grid, r = 0.99998 does not} -body {
+    list [::diotile::sizing::grid_intervals 0.99997] [::diotile::sizing::grid_intervals 0.99998]
+} -result {1048576 2097152}
 
 test sizing-refuse-missing {a missing description is refused} -body {
     ::diotile::sizing::read_description [file join $cases sizing_absent.filter]
@@ -88,8 +93,8 @@ test sizing-cli-folder {an empty output folder exits non-zero} -body {
     list $code [lindex [split $output \n] 0]
 } -result {2 {size: cannot write to the folder ''}}
 
-# Table 1 by hand for N2/D5 (r = 0.989, 39.2 deg; zero at 79.7 deg)
-test sizing-table1-a {form A capacitors of N2/D5 against a hand calculation} -body {
+# Table 1 for N2/D5 (r = 0.989, 39.2 deg, zero at 79.7 deg), values worked out apart from the tool
+test sizing-table1-a {form A capacitors of N2/D5 against values worked out apart from the tool} -body {
     set capacitors [::diotile::sizing::biquad_capacitors A 79.7 0.989 39.2]
     set hand {C10 1 C11 0.455241 C12 0 C13 1.679133 C14 0 C20 1 C21 0.0223684 C22 1 C23 1.0223684}
     set errors {}
@@ -101,7 +106,7 @@ test sizing-table1-a {form A capacitors of N2/D5 against a hand calculation} -bo
     set errors
 } -result {}
 
-test sizing-table1-b {form B capacitors of N2/D5 against a hand calculation} -body {
+test sizing-table1-b {form B capacitors of N2/D5 against values worked out apart from the tool} -body {
     set capacitors [::diotile::sizing::biquad_capacitors B 79.7 0.989 39.2]
     set hand {C10 1 C11 0.445281 C12 0.021879 C13 1.642396 C14 0 C20 1 C21 0 C22 1 C23 1}
     set errors {}
