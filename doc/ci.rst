@@ -8,7 +8,7 @@ CI must end within 60 minutes on 2 cores, with at least 10 minutes to spare.
 Measured time
 -------------
 
-The run was timed on a clean clone beside a copy of the shared folder, with an empty HOME and two cores pinned::
+Each run was timed on a clean clone beside a copy of the shared folder, with an empty HOME and two cores pinned::
 
    git clone . /tmp/citest/main
    cd /tmp/citest/main
@@ -25,5 +25,9 @@ The run was timed on a clean clone beside a copy of the shared folder, with an e
      - tests (21), three leaf cells drawn, tiles sign-off with the switch bench at three corners
      - 13.9
      - 13.4
+   * - 2026-12-24
+     - tcltest (70) and pytest (52), three leaf cells drawn, both filters sized and checked, tiles sign-off with the switch bench at three corners and the linf_min_max fault
+     - 122.7
+     - 133.8
 
-tcl and tcllib were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.
+tcl, tcllib, numpy and pytest were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.

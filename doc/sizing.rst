@@ -1,7 +1,7 @@
 Cascade sizing
 ==============
 
-The sizing tool turns the zeros and poles of an odd-order elliptic SC filter into the capacitor tables of a cascade of Martin-Sedra biquads and one first-order section, following *A Method to Minimize Total Capacitance in Cascade Realization of SC Filters*. It pairs every biquad zero with a biquad pole, orders the sections, scales every op-amp output to an L-infinity peak of 1 from the filter input and normalises each charge group to its smallest capacitor. It then searches every assignment for the least total capacitance, and also the smaller set that the pairing rules of section 4 of the paper allow. An independent numpy checker holds every result.
+The sizing tool turns the zeros and poles of an elliptic SC filter into the capacitor tables of a cascade of Martin-Sedra biquads and, for an odd order, one first-order section, following *A Method to Minimize Total Capacitance in Cascade Realization of SC Filters*. It pairs every biquad zero with a biquad pole, orders the sections, scales every op-amp output to an L-infinity peak of 1 from the filter input and normalises each charge group to its smallest capacitor. It then searches every assignment for the least total capacitance, and also the smaller set that the pairing rules of section 4 of the paper allow. An independent numpy checker holds every result.
 
 The tool is a Tcl package in ``sizing/`` with the command ``sizing/size DESCRIPTION OUTDIR``, which writes ``NAME.json`` and ``NAME.report`` into ``OUTDIR``. Both files are written under temporary names and renamed together at the end, so a run that fails leaves the last good result in place.
 
@@ -117,7 +117,7 @@ Searches
 
 An assignment is a pairing of the M biquad zeros with the M biquad poles, an order of the biquads and a place for the first-order section among the M + 1 places. The exhaustive search evaluates all M! M! (M + 1) of them: 2880 for the 9th order and 86400 for the 11th.
 
-The constrained search applies the two rules of section 4 of the paper, derived from the description. The poles are ranked by Q = sqrt(ln(r)^2 + tp^2)/(-2 ln r) with tp in radians, which is the Q of the s-plane pole s = ln z. The highest-Q pole takes biquad position M - 1 and the second highest position M. The M - 2 zeros nearest in angle to the highest-Q pole and the M - 2 other poles fill positions 1 to M - 2 in any pairing and order, and the two remaining zeros go with the two highest-Q poles in either pairing. Equal Q or equal distance keeps the order of listing. This gives ((M - 2)!)^2 x 2 x (M + 1) assignments, 40 for the 9th order and 432 for the 11th, as in section 6 (3) of the paper. ``tests/cases/sizing_shuffled.filter`` lists the 9th-order filter in another order and with other names and gets the same rule and the same assignments.
+The constrained search applies the two rules of section 4 of the paper, derived from the description. The poles are ranked by Q = sqrt(ln(r)^2 + tp^2)/(-2 ln r) with tp in radians, which is the Q of the s-plane pole s = ln z. The highest-Q pole takes biquad position M - 1 and the second highest position M. The M - 2 zeros nearest in angle to the highest-Q pole and the M - 2 other poles fill positions 1 to M - 2 in any pairing and order, and the two remaining zeros go with the two highest-Q poles in either pairing. Equal Q or equal distance keeps the order of listing. This gives ((M - 2)!)^2 x 2 x (M + 1) assignments, 40 for the 9th order and 432 for the 11th, as in section 6 (3) of the paper. ``tests/cases/sizing_shuffled.filter`` lists the 9th-order filter in another order and with other names, and gets the same rule, the same least totals and the same least-total assignments.
 
 For each form the report gives the least total with its assignment and the second-least total, the share of assignments within 5% of the least total with and without the rules (the constrained share uses the exhaustive minimum), every section's scale factors, group totals and capacitors, and its L-infinity targets. The targets are the peak gains from the section's own input to v1 and vout with the normalised capacitors, which the section benches will read. The JSON result holds the same figures under ``forms.A`` and ``forms.B`` (``exhaustive``, ``constrained``, ``best``, ``constrained_best`` and, for a listed assignment, ``listed``).
 

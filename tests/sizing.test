@@ -334,11 +334,11 @@ test sizing-shuffled {the same filter listed otherwise gives the same minimum an
         set a [dict get $shuffled forms $form best]
         set b [dict get $plain forms $form best]
         lappend result [expr {[relative [dict get $a total] [dict get $b total]] < 1e-9}] \
-            [string map {Z N P D} [lmap section [dict get $a sections] {dict get $section zero}]] \
-            [lmap section [dict get $b sections] {dict get $section zero}]
+            [string map {Z N P D} [lmap section [dict get $a sections] {string cat [dict get $section zero] / [dict get $section pole]}]] \
+            [lmap section [dict get $b sections] {string cat [dict get $section zero] / [dict get $section pole]}]
     }
     set result
-} -result {0 1 {N4 N1 N5 N2 N3} {N4 N1 N5 N2 N3} 1 {N5 N1 N4 N2 N3} {N5 N1 N4 N2 N3}}
+} -result {0 1 {N4/D3 N1/D1 N5/D2 N2/D5 N3/D4} {N4/D3 N1/D1 N5/D2 N2/D5 N3/D4} 1 {N5/D3 N1/D1 N4/D2 N2/D5 N3/D4} {N5/D3 N1/D1 N4/D2 N2/D5 N3/D4}}
 
 test sizing-fault-applies {the planted L-infinity fault still applies to the tool} -body {
     exec patch --dry-run -p1 -d $root -i [file join $root tests faults linf_min_max.patch]
