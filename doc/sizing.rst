@@ -315,7 +315,7 @@ The tool and the checker were each run three times on one pinned core, on 2026-1
    OPENBLAS_NUM_THREADS=1 taskset -c 3 sizing/size tests/fixtures/lpf9n.filter /tmp/timing
    OPENBLAS_NUM_THREADS=1 taskset -c 3 python3 checker/check_sizing.py tests/fixtures/lpf9n.filter /tmp/timing/lpf9n.json
 
-and the same for hpf11n. The table gives the median wall time of each. The checker's time holds all of its checks, of which the brute force is one part. The Tcl tool takes about 2.9 times as long as the numpy checker for both filters.
+and the same for hpf11n. The table gives the median wall time of each. The checker's time holds all of its checks, of which the brute force is one part. The Tcl tool takes 2.7 to 2.8 times as long as the numpy checker.
 
 .. list-table::
    :header-rows: 1
@@ -325,10 +325,10 @@ and the same for hpf11n. The table gives the median wall time of each. The check
      - numpy checker (s)
      - ratio
    * - 9th-order LPF(N)
-     - 5.78
-     - 2.00
-     - 2.9
+     - 5.26
+     - 1.86
+     - 2.8
    * - 11th-order HPF(N)
-     - 25.02
-     - 8.65
-     - 2.9
+     - 24.32
+     - 8.93
+     - 2.7

@@ -6,6 +6,10 @@ namespace eval ::diotile::sizing {
     variable most_intervals 1048576
 }
 
+proc ::diotile::sizing::names_of {items} {
+    return [lmap item $items {dict get $item name}]
+}
+
 proc ::diotile::sizing::number {path line_number what text} {
     variable number_pattern
     if {![regexp $number_pattern $text]} {
@@ -147,8 +151,8 @@ proc ::diotile::sizing::read_description {path} {
     if {$first ne ""} {
         lassign $first zero_name pole_name line_number
         set where "$path:$line_number"
-        set zero_index [lsearch -exact [lmap zero $zeros {dict get $zero name}] $zero_name]
-        set pole_index [lsearch -exact [lmap pole $poles {dict get $pole name}] $pole_name]
+        set zero_index [lsearch -exact [names_of $zeros] $zero_name]
+        set pole_index [lsearch -exact [names_of $poles] $pole_name]
         if {$zero_index < 0} {
             error "$where: first-order zero $zero_name is not listed"
         }
@@ -187,8 +191,8 @@ proc ::diotile::sizing::read_description {path} {
 
 # an assignment written as ZERO/POLE names in cascade order
 proc ::diotile::sizing::read_assignment {description where sections} {
-    set zeros [lmap zero [dict get $description biquad_zeros] {dict get $zero name}]
-    set poles [lmap pole [dict get $description biquad_poles] {dict get $pole name}]
+    set zeros [names_of [dict get $description biquad_zeros]]
+    set poles [names_of [dict get $description biquad_poles]]
     set first [dict get $description first_order]
     set first_name ""
     if {$first ne ""} {

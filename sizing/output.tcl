@@ -58,9 +58,10 @@ proc ::diotile::sizing::section_names {sections} {
     return [join [lmap section $sections {string cat [dict get $section zero] / [dict get $section pole]}]]
 }
 
-proc ::diotile::sizing::json_assignment {total sections} {
+# the described sections of a search or listed assignment, with its total
+proc ::diotile::sizing::json_assignment {search} {
     set items {}
-    foreach section $sections {
+    foreach section [dict get $search sections] {
         set totals {}
         dict for {group value} [dict get $section group_totals] {
             lappend totals $group [json_number $value]
@@ -76,11 +77,11 @@ proc ::diotile::sizing::json_assignment {total sections} {
             total [json_number [dict get $section total]] \
             targets [json_numbers [dict get $section targets]]]
     }
-    return [json::write object total [json_number $total] sections [json::write array {*}$items]]
+    return [json::write object total [json_number [dict get $search minimum]] \
+        sections [json::write array {*}$items]]
 }
 
 proc ::diotile::sizing::json_result {description result} {
-    variable filter
     variable points
     set zeros [lmap zero [dict get $description zeros] {
         json::write object name [json::write string [dict get $zero name]] angle_deg [json_number [dict get $zero angle]]
@@ -105,8 +106,8 @@ proc ::diotile::sizing::json_result {description result} {
         reference [json_numbers [dict get $description reference]]]
 
     set rule [dict get $result rule]
-    set zero_names [lmap zero [dict get $description biquad_zeros] {dict get $zero name}]
-    set pole_names [lmap pole [dict get $description biquad_poles] {dict get $pole name}]
+    set zero_names [names_of [dict get $description biquad_zeros]]
+    set pole_names [names_of [dict get $description biquad_poles]]
     set rule_json [json::write object \
         highest_q [json::write string [lindex $pole_names [dict get $rule highest]]] \
         second_q [json::write string [lindex $pole_names [dict get $rule second]]] \
@@ -121,11 +122,10 @@ proc ::diotile::sizing::json_result {description result} {
         set pairs [list \
             exhaustive [json_search $exhaustive 1] \
             constrained [json_search $constrained 0] \
-            best [json_assignment [dict get $exhaustive minimum] [describe $form [dict get $exhaustive best]]] \
-            constrained_best [json_assignment [dict get $constrained minimum] [describe $form [dict get $constrained best]]]]
+            best [json_assignment $exhaustive] \
+            constrained_best [json_assignment $constrained]]
         if {[dict exists $result forms $form listed]} {
-            set listed [dict get $result forms $form listed]
-            lappend pairs listed [json_assignment [dict get $listed minimum] [describe $form [dict get $listed best]]]
+            lappend pairs listed [json_assignment [dict get $result forms $form listed]]
         }
         lappend forms $form [json::write object {*}$pairs]
     }
@@ -171,8 +171,8 @@ proc ::diotile::sizing::report {description result seconds} {
     foreach pole $poles q [dict get $rule q] {
         lappend lines [format "%-6s %8.3f %10.1f %10.3f" [dict get $pole name] [dict get $pole radius] [dict get $pole angle] $q]
     }
-    set name_of_pole [lambda_names $poles]
-    set name_of_zero [lambda_names $zeros]
+    set name_of_pole [names_of $poles]
+    set name_of_zero [names_of $zeros]
     lappend lines ""
     lappend lines "pairing rule (section 4 of the paper): [lindex $name_of_pole [dict get $rule highest]] at biquad position [expr {$count - 1}], [lindex $name_of_pole [dict get $rule second]] at $count"
     if {$count > 2} {
@@ -202,7 +202,7 @@ proc ::diotile::sizing::report {description result seconds} {
             lappend shown "assignment listed in the description" [dict get $result forms $form listed]
         }
         foreach {label search} $shown {
-            set sections [describe $form [dict get $search best]]
+            set sections [dict get $search sections]
             lappend lines ""
             lappend lines [format "  %s: %s, total %.4f" $label [section_names $sections] [dict get $search minimum]]
             lappend lines [format "  %3s %-8s %10s %10s %10s %8s %8s %8s %10s %10s" \
@@ -238,8 +238,4 @@ proc ::diotile::sizing::report {description result seconds} {
     lappend lines ""
     lappend lines [format "run time %.1f s" $seconds]
     return [join $lines \n]
-}
-
-proc ::diotile::sizing::lambda_names {items} {
-    return [lmap item $items {dict get $item name}]
 }

@@ -188,7 +188,6 @@ proc ::diotile::sizing::with_pair {key zero pole} {
 # H1 of a biquad with the poles of its pole pair made monic
 proc ::diotile::sizing::h1_factor {form zero pole} {
     variable memo
-    variable filter
     if {![info exists memo(h1,$form,$zero,$pole)]} {
         set capacitors [unscaled $form $zero $pole]
         lassign [h1_polys $capacitors] numerator denominator
@@ -368,6 +367,12 @@ proc ::diotile::sizing::size_filter {description} {
             set assignment [dict get $filter listed $form]
             dict set result forms $form listed [dict create best $assignment \
                 minimum [assignment_total $form $assignment]]
+        }
+
+        # each reported assignment is described once, for both the JSON and the report
+        foreach kind [dict keys [dict get $result forms $form]] {
+            dict set result forms $form $kind sections \
+                [describe $form [dict get $result forms $form $kind best]]
         }
     }
     return $result
