@@ -1,17 +1,21 @@
-CELLS := mim_unit mim_dummy switch_pair
+CELLS := $(shell sed -e '/^\#/d' -e '/^ *$$/d' cells/library | cut -d ' ' -f 1)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 FILTERS := lpf9n hpf11n
 SIZING := $(FILTERS:%=build/sizing/%.json)
 SIZING_SOURCES := sizing/size $(wildcard sizing/*.tcl)
 
-.PHONY: all layouts sizing check-sizing test signoff switch-op clean
+.PHONY: all layouts figures sizing check-sizing test signoff pair-sigma switch-op mirror-step clean
 
 all: layouts build/sizing/lpf9n.json
 
 layouts: $(LAYOUTS)
 
-build/mag/%.mag: cells/%.tcl cells/lib.tcl cells/draw.tcl cells/draw
-	cells/draw $< build/mag
+build/mag/%.mag: cells/library $(wildcard cells/*.tcl) cells/draw
+	cells/draw $* build/mag
+
+# pictures of every cell for doc/tiles.rst, committed with the script that renders them
+figures: layouts
+	$(PYTHON_EXE) doc/render_cells.py build/mag doc/figures
 
 sizing: $(SIZING)
 
@@ -33,6 +37,10 @@ test:
 signoff: layouts
 	signoff run signoff/tiles.toml
 
+# the pair bench's mismatch samples of the last sign-off run against the figure of the gate area
+pair-sigma:
+	tclsh benches/offset_sigma.tcl build/signoff/tiles/spec/pair
+
 # operating point of the switch pair at vdd/2, tt, for the hand check in doc/tiles.rst
 switch-op: benches/switch_op.sp cells/switch_pair.spice
 	@test -n "$(PDK_ROOT)" || { echo "switch-op: PDK_ROOT is not set" >&2; exit 2; }
@@ -41,6 +49,15 @@ switch-op: benches/switch_op.sp cells/switch_pair.spice
 	cp benches/switch_op.sp cells/switch_pair.spice build/switch_op/
 	cd build/switch_op && ngspice -b switch_op.sp > switch_op.log 2>&1
 	grep -E '^(ron_mid_kohm|@m)' build/switch_op/switch_op.log
+
+# one finger of the nfet mirror stepped from its vgs to vdd/2 at tt, the second simulation in doc/tiles.rst
+mirror-step: benches/mirror_step.sp
+	@test -n "$(PDK_ROOT)" || { echo "mirror-step: PDK_ROOT is not set" >&2; exit 2; }
+	mkdir -p build/mirror_step
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/mirror_step/models.spice
+	cp benches/mirror_step.sp build/mirror_step/
+	cd build/mirror_step && ngspice -b mirror_step.sp > mirror_step.log 2>&1
+	grep -E '^(step_pct|gds_per_id_low|gds_per_id_high|id_ua) ' build/mirror_step/mirror_step.log
 
 clean:
 	rm -rf build

@@ -1,12 +1,23 @@
 # the plates of mim_unit, with the top plate strapped down to the bottom plate
-rect m3 -0.2 -0.2 5.2 5.2
-rect mimcap 0 0 5 5
-rect mimcc 0.2 0.2 4.8 4.8
-rect m4 0.12 0.12 4.88 4.88
 
-# strap outside the cap edge
-rect m3 5.2 2.1 5.9 2.9
-rect m4 4.88 2.1 5.9 2.9
-rect via3 5.42 2.34 5.74 2.66
+proc leaf::mim_dummy_defaults {} {
+    return [leaf::mim_unit_defaults]
+}
 
-pin vss m3 -0.2 -0.2 5.2 0.4
+proc leaf::mim_dummy_check {parameters} {
+    leaf::mim_size_check mim_dummy $parameters
+}
+
+proc leaf::mim_dummy_draw {parameters} {
+    dict with parameters {}
+    leaf::mim_plates $w $l
+
+    # strap outside the cap edge
+    set y0 [expr {$l / 2.0 - 0.4}]
+    set y1 [expr {$l / 2.0 + 0.4}]
+    rect m3 [expr {$w + 0.2}] $y0 [expr {$w + 0.9}] $y1
+    rect m4 [expr {$w - 0.12}] $y0 [expr {$w + 0.9}] $y1
+    rect via3 [expr {$w + 0.42}] [expr {$y0 + 0.24}] [expr {$w + 0.74}] [expr {$y1 - 0.24}]
+
+    pin vss m3 -0.2 -0.2 [expr {$w + 0.2}] 0.4
+}

@@ -9,7 +9,7 @@ set scratch [file join $root build test cells]
 file delete -force $scratch
 file mkdir $scratch
 
-proc run_draw {script out {environment {}}} {
+proc run_draw {cell out {environment {}} {table {}}} {
     set saved {}
     foreach {name value} $environment {
         if {[info exists ::env($name)]} {
@@ -21,7 +21,11 @@ proc run_draw {script out {environment {}}} {
             set ::env($name) $value
         }
     }
-    set status [catch {exec $::draw $script $out 2>@1} output options]
+    set command [list $::draw]
+    if {$table ne ""} {
+        lappend command --table $table
+    }
+    set status [catch {exec {*}$command $cell $out 2>@1} output options]
     foreach {name value} $environment {
         unset -nocomplain ::env($name)
     }
@@ -35,22 +39,29 @@ proc run_draw {script out {environment {}}} {
     return [list 0 $output]
 }
 
-# every leaf cell
-set cells {}
-foreach script [lsort [glob [file join $root cells *.tcl]]] {
-    set cell [file rootname [file tail $script]]
-    if {$cell ni {lib draw}} {
-        lappend cells $cell
+# every cell of the library table
+source [file join $root cells lib.tcl]
+set library [leaf::table [file join $root cells library]]
+set cells [dict keys $library]
+
+proc signoff_cells {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\[library\][^\[]*?cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "$path: no cells list under \[library\]"
     }
+    return [regexp -all -inline {[a-z0-9_]+} $list]
 }
 
-test cells-0 {the library has its three first cells} -body {
-    expr {[llength [lsearch -all -inline -regexp $cells {^(mim_unit|mim_dummy|switch_pair)$}]] == 3}
-} -result 1
+test cells-0 {the sign-off judges exactly the cells of the library table} -body {
+    set judged [signoff_cells [file join $root signoff tiles.toml]]
+    list [lsort $judged] [llength $cells]
+} -result [list [lsort $cells] 11]
 
 foreach cell $cells {
     test cells-draw-$cell "$cell draws in batch magic" -body {
-        lindex [run_draw [file join $root cells $cell.tcl] $scratch] 0
+        lindex [run_draw $cell $scratch] 0
     } -result 0
 
     test cells-ports-$cell "$cell has exactly its ports labelled on metal" -body {
@@ -59,47 +70,97 @@ foreach cell $cells {
 }
 
 # set-up faults stop the build
+set table [file join $cases cells.table]
+
 test cells-env-1 {an unset PDK_ROOT stops the build} -body {
-    lassign [run_draw [file join $root cells mim_unit.tcl] $scratch {PDK_ROOT {}}] code output
+    lassign [run_draw mim_unit $scratch {PDK_ROOT {}}] code output
     list $code [string match "*PDK_ROOT is not set*" $output]
 } -result {2 1}
 
 test cells-env-2 {a PDK_ROOT without sky130A stops the build} -setup {
     file mkdir [file join $scratch nokit]
 } -body {
-    lassign [run_draw [file join $root cells mim_unit.tcl] $scratch [list PDK_ROOT [file join $scratch nokit]]] code output
+    lassign [run_draw mim_unit $scratch [list PDK_ROOT [file join $scratch nokit]]] code output
     list $code [string match "*holds no sky130A*" $output]
 } -result {2 1}
 
-test cells-env-3 {a missing drawing script stops the build} -body {
-    lassign [run_draw [file join $cases no_such_cell.tcl] $scratch] code output
-    list $code [string match "*no drawing script*" $output]
+test cells-env-3 {a missing table stops the build} -body {
+    lassign [run_draw mim_unit $scratch {} [file join $cases no_such.table]] code output
+    list $code [string match "*no library table*" $output]
 } -result {2 1}
 
-# a script that fails inside magic
+test cells-env-4 {a cell that is not in the table stops the build} -body {
+    lassign [run_draw no_such_cell $scratch] code output
+    list $code [string match "*no_such_cell is not in*library*" $output]
+} -result {1 1}
+
+# the table itself
+test cells-table-1 {a line of four fields stops the build and names its line} -body {
+    lassign [run_draw mim_unit $scratch {} [file join $cases cells_garbled.table]] code output
+    list $code [string match "*cells_garbled.table:2: unparsed line*" $output]
+} -result {1 1}
+
+test cells-table-2 {a cell listed twice stops the build} -body {
+    lassign [run_draw mim_unit $scratch {} [file join $cases cells_twice.table]] code output
+    list $code [string match "*cells_twice.table:2: cell mim_unit is listed twice*" $output]
+} -result {1 1}
+
+# a procedure that fails inside magic
 test cells-fail-1 {an unknown layer stops the build and names it} -body {
-    lassign [run_draw [file join $cases unknown_layer.tcl] $scratch] code output
+    lassign [run_draw unknown_layer $scratch {} $table] code output
     list $code [string match "*unknown_layer: unknown layer 'metal9'*" $output] \
         [file exists [file join $scratch unknown_layer.mag]]
 } -result {1 1 0}
 
-test cells-fail-2 {a tcl error in the script stops the build} -body {
-    lassign [run_draw [file join $cases script_error.tcl] $scratch] code output
+test cells-fail-2 {a tcl error in the procedure stops the build} -body {
+    lassign [run_draw script_error $scratch {} $table] code output
     list $code [string match "*script_error: wrong # args*" $output]
 } -result {1 1}
 
 test cells-fail-3 {a failed run keeps the last good views} -setup {
     set out [file join $scratch keep]
     file mkdir $out
-    run_draw [file join $root cells mim_unit.tcl] $out
-    file copy -force [file join $cases unknown_layer.tcl] [file join $scratch mim_unit.tcl]
+    run_draw mim_unit $out
     set before [file mtime [file join $out mim_unit.mag]]
     after 1100
 } -body {
-    lassign [run_draw [file join $scratch mim_unit.tcl] $out] code output
+    lassign [run_draw mim_unit $out {} [file join $cases cells_keep.table]] code output
     list $code [expr {[file mtime [file join $out mim_unit.mag]] == $before}] \
         [llength [glob -nocomplain -directory $out .draw.*]]
 } -result {1 1 0}
+
+# parameters out of range are refused with their name, never clamped
+foreach {cell pattern} {
+    no_procedure {*no leaf procedure 'missing_procedure'*}
+    not_pairs {*mim_unit: parameters 'w' are not name and value pairs*}
+    unknown_parameter {*mim_unit: unknown parameter 'width'*}
+    mim_small {*mim_unit: w = '1.995' refused*}
+    mim_large {*mim_unit: l = '30.005' refused*}
+    mim_garbled {*mim_unit: w = 'five' refused*}
+    mim_off_grid {*mim_unit: w = '5.002' refused, it is not on the 5 nm grid*}
+    switch_short {*switch_pair: l = '0.495' refused*}
+    switch_narrow {*switch_pair: wn = '0.595' refused*}
+    mirror_nokit {*mirror: type = 'nokit' refused*}
+    mirror_no_fingers {*mirror: fingers = '0' refused*}
+    mirror_odd {*mirror: fingers = '3' refused*}
+    mirror_short {*mirror: l = '0.495' refused*}
+    mirror_no_ratio {*mirror: ratio = '0' refused*}
+    pair_no_fingers {*diff_pair: fingers = '0' refused*}
+    pair_six {*diff_pair: fingers = '6' refused*}
+    pair_short {*diff_pair: l = '0.495' refused*}
+} {
+    test cells-refuse-$cell "$cell is refused" -body {
+        lassign [run_draw $cell $scratch {} $table] code output
+        list $code [string match $pattern $output] [file exists [file join $scratch $cell.mag]]
+    } -result {1 1 0}
+}
+
+# the same procedures just inside their limits
+foreach cell {mim_least switch_least mirror_least pair_least} {
+    test cells-least-$cell "$cell draws at its least sizes" -body {
+        lindex [run_draw $cell $scratch {} $table] 0
+    } -result 0
+}
 
 # the port check itself
 foreach {name result} {
