@@ -1,0 +1,13 @@
+* mirror_p
+.subckt mirror_p in out rail bulk
+XA1 in in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XA2 in in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XA3 in in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XA4 in in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XB1 out in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XB2 out in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XB3 out in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XB4 out in rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XD1 rail rail rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+XD2 rail rail rail bulk sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8
+.ends
