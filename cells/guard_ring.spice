@@ -1,0 +1,3 @@
+* guard_ring
+.subckt guard_ring ring
+.ends

@@ -1,0 +1,3 @@
+* guard_ring_corner
+.subckt guard_ring_corner ring
+.ends

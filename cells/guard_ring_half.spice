@@ -1,0 +1,3 @@
+* guard_ring_half
+.subckt guard_ring_half ring
+.ends
