@@ -10,8 +10,11 @@ folded into the plan, and no requirement or limit of the specification was eased
 Findings
 --------
 
-Each finding below names the test or run that covers it. Where that test does
-not exist yet, the part of the design that will add it is given.
+DR-9 to DR-12 were found after that review, before any part was built. DR-9
+and DR-10 came from probes of the PDK's models, DR-11 and DR-12 from a reading
+of the revised plan against the requirements. Each finding below names the
+test or run that covers it. Where that test does not exist yet, the part of
+the design that will add it is given.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +127,63 @@ not exist yet, the part of the design that will add it is given.
      - Not built yet. The section bench adds a case in ``tests/cases/``
        with a large residual, on which its post-processing must print
        mc_pass = 0 and no peak_error_pct.
+   * - DR-9 bias spread of a beta multiplier
+     - A beta multiplier of res_high_po and g5v0d10v5 devices drew 0.58
+       times its typical current at ss_cold and 1.94 times at ff_hot. The
+       supply then reaches 213 uA at ff_hot against the 200 uA of
+       supply_current, and op-amp 2 at 0.6 of its bias took 605 ns to
+       settle after a 0.45 V downward step at ss_cold, against 450 ns.
+     - high
+     - The bias is threshold-referenced, a long nfet's Vgs across a
+       res_high_po resistor. The typical budget is 132 uA.
+     - Not built yet. The bias generator adds its bench at the three
+       corners and the crossings. The op-amps add the settling bench of both
+       op-amps at ss_cold, and the section adds the supply_current row.
+   * - DR-10 feedback factor of op-amp 1
+     - The built assignment has C10 : C11 : C13 = 1 : 1.756 : 1.756, not the
+       1.123 : 1.234 : 1.0 of the assignment in the cascade paper, so op-amp
+       1 works at a feedback factor of about 0.22 before parasitics. Its
+       finite-gain loss, 4.5/A, is 7% of the D5 pole's damping at 75 dB,
+       about 0.6 dB on both peaks.
+     - medium
+     - The op-amps must have at least 80 dB of open-loop gain at every
+       corner over the 0.5 V output range. The loop and settling benches
+       use the capacitors of the built assignment.
+     - The sizing tool gives the ratio, and ``tests/sizing.test`` holds
+       it. Not built yet for the op-amps. The op-amps add the loop bench
+       with dc_gain_db, and the section adds its peak rows.
+   * - DR-11 bias spread at the crossings
+     - A Vgs/R core of 10/2 um nfets, 20/2 um pfets and a 300 kOhm
+       res_high_po gave 1.01 of typical at ss_cold and 1.05 at ff_hot, but
+       0.69 at sf, high R, 85 C, 2.7 V and 1.41 at fs, low R, -40 C, 3.3 V,
+       because the resistor's positive temperature coefficient moves the
+       current the same way as the threshold. Op-amp 1 then gets about
+       25 uA.
+     - high
+     - The budget is planned at 0.69 and 1.41 of typical (182 uA at the
+       highest crossing). Both op-amps are sized to settle at the lowest,
+       and both cases join the crossings. A temperature-flattening current
+       or a class-AB op-amp 2 is the fallback.
+     - Not built yet. The bias generator adds its bench at the crossings,
+       and the op-amps add the settling bench of both op-amps at the lowest
+       crossing. The crossings run outside CI.
+   * - DR-12 clock budget at 85 C and 2.7 V
+     - A 4-bit trim (residual up to 3.5%), the resistor's temperature
+       coefficient (+3.2% of period at 85 C) and an uncascoded pfet charging
+       mirror at L = 2 um (4.5% to 4.9% less current at 2.7 V than at the
+       3.3 V of the trim) give 0.894 MHz against the 0.9 MHz of
+       clock_frequency, before any comparator delay.
+     - medium
+     - The charging source is cascoded, the threshold is made by the same
+       current in a matched resistor, and the trim has 5 bits (residual
+       1.75%). The period budget is 7.65% against the row's 10%.
+     - Not built yet. The clock generator adds the clock rows at -40 C and
+       85 C and at 2.7 V and 3.6 V at every process corner, and the sweep
+       of every trim code at each process corner
+       (``diotile:cell:clock_gen:trim_steps``).
 
-None of the tests in this table exists yet. The tests in place cover the switch
+Apart from the group-1 ratio of DR-10, none of the tests in this table exists
+yet. The tests in place cover the switch
 pair, which the design review found sound, and the leaf cells. The switch bench
 (``benches/switch.sp``) prints ron_kohm, the worst on-resistance of switch_pair
 over vdd/2 +- 0.6 V with its gates at the rails, against the 10 kOhm of
