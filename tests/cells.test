@@ -69,6 +69,41 @@ foreach cell $cells {
     } -result {}
 }
 
+# unit orders: every side has its centroid at the middle of the row
+foreach script {fingers mirror diff_pair} {
+    source [file join $root cells $script.tcl]
+}
+
+proc centroids {order} {
+    set middle [expr {([llength $order] - 1) / 2.0}]
+    lmap letter {A B} {
+        set places [lsearch -all $order $letter]
+        expr {[tcl::mathop::+ {*}$places] / double([llength $places]) - $middle}
+    }
+}
+
+foreach {fingers ratio order} {
+    4 1 {A B B A}
+    4 2 {B A B B A B}
+    8 1 {A B A B B A B A}
+    4 3 {B A B B B B A B}
+} {
+    test cells-order-mirror-$fingers-$ratio "mirror order for $fingers fingers at 1:$ratio" -body {
+        set drawn [leaf::mirror_order $fingers $ratio]
+        list $drawn [centroids $drawn] [llength [lsearch -all $drawn A]] [llength [lsearch -all $drawn B]]
+    } -result [list $order {0.0 0.0} [expr {$fingers / 2}] [expr {$ratio * $fingers / 2}]]
+}
+
+foreach {fingers order} {
+    8 {A B B A}
+    16 {A B B A A B B A}
+} {
+    test cells-order-pair-$fingers "differential pair order for $fingers fingers a side" -body {
+        set drawn [leaf::diff_pair_order $fingers]
+        list $drawn [centroids $drawn]
+    } -result [list $order {0.0 0.0}]
+}
+
 # set-up faults stop the build
 set table [file join $cases cells.table]
 
