@@ -431,7 +431,7 @@ In the PDK's model the threshold of an nfet_g5v0d10v5 instance moves by 8.2 mV u
 
    sqrt(2) x 8.2 mV um / sqrt(A)
 
-for a gate area A a side. The pair_offset row allows 2 mV, which needs A of 34 um2 or more. diff_pair has 80 um2 a side, for an expected 1.297 mV, and diff_pair_x2 160 um2, for 0.917 mV. At ss_cold with the gates at vdd/2 (1.35 V) the pair's gate-source voltage is 1.047 V, which leaves 0.303 V for the tail, and gm/Id is 22.4 per V at 5 uA a side. The gate capacitance is about 164 fF a side at tt, which adds to the parasitic capacitance at op-amp 1's input.
+for a gate area A a side. The pair_offset row allows 2 mV, which needs A of 34 um2 or more. diff_pair has 80 um2 a side, for an expected 1.297 mV, and diff_pair_x2 160 um2, for 0.917 mV. The length of 2 um with 5 um fingers reaches 80 um2 in eight fingers a side and leaves the 2 mV row a margin of 1.5 times. Other lengths at the same area were not studied, and the op-amps may draw their pair at another size from the same procedure. At ss_cold with the gates at vdd/2 (1.35 V) the pair's gate-source voltage is 1.047 V, which leaves 0.303 V for the tail, and gm/Id is 22.4 per V at 5 uA a side. The gate capacitance is about 164 fF a side at tt, which adds to the parasitic capacitance at op-amp 1's input.
 
 Offset bench
 ~~~~~~~~~~~~
