@@ -29,7 +29,7 @@ proc offset::read_runs {folder} {
         set text [read $channel]
         close $channel
 
-        set found [regexp -all -inline -line {^\s*offset_mv\s*=\s*(\S*)\s*$} $text]
+        set found [regexp -all -inline -line {^[ \t]*offset_mv[ \t]*=[ \t]*(\S*)[ \t]*$} $text]
         if {[llength $found] != 2} {
             error "$log: [expr {[llength $found] / 2}] lines of offset_mv, not one"
         }

@@ -83,6 +83,7 @@ foreach {name pattern} {
     garbled {*offset_mv '1.2.3' is not a number*}
     missing {*0 lines of offset_mv, not one*}
     twice {*2 lines of offset_mv, not one*}
+    empty_value {*offset_mv '' is not a number*}
     nolog {*no run.log*}
     badname {*not a sample run*}
     absent {*no bench runs in*}
