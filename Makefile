@@ -41,22 +41,23 @@ signoff: layouts
 pair-sigma:
 	tclsh benches/offset_sigma.tcl build/signoff/tiles/spec/pair
 
+# runs benches/NAME.sp with the PDK's tt models and its prerequisites in build/NAME
+define tt_deck
+	@test -n "$(PDK_ROOT)" || { echo "$@: PDK_ROOT is not set" >&2; exit 2; }
+	mkdir -p build/$(1)
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/$(1)/models.spice
+	cp $^ build/$(1)/
+	cd build/$(1) && ngspice -b $(1).sp > $(1).log 2>&1
+endef
+
 # operating point of the switch pair at vdd/2, tt, for the hand check in doc/tiles.rst
 switch-op: benches/switch_op.sp cells/switch_pair.spice
-	@test -n "$(PDK_ROOT)" || { echo "switch-op: PDK_ROOT is not set" >&2; exit 2; }
-	mkdir -p build/switch_op
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/switch_op/models.spice
-	cp benches/switch_op.sp cells/switch_pair.spice build/switch_op/
-	cd build/switch_op && ngspice -b switch_op.sp > switch_op.log 2>&1
+	$(call tt_deck,switch_op)
 	grep -E '^(ron_mid_kohm|@m)' build/switch_op/switch_op.log
 
 # one finger of the nfet mirror stepped from its vgs to vdd/2 at tt, the second simulation in doc/tiles.rst
 mirror-step: benches/mirror_step.sp
-	@test -n "$(PDK_ROOT)" || { echo "mirror-step: PDK_ROOT is not set" >&2; exit 2; }
-	mkdir -p build/mirror_step
-	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/mirror_step/models.spice
-	cp benches/mirror_step.sp build/mirror_step/
-	cd build/mirror_step && ngspice -b mirror_step.sp > mirror_step.log 2>&1
+	$(call tt_deck,mirror_step)
 	grep -E '^(step_pct|gds_per_id_low|gds_per_id_high|id_ua) ' build/mirror_step/mirror_step.log
 
 clean:
