@@ -2,11 +2,14 @@ CELLS := $(shell sed -e '/^\#/d' -e '/^ *$$/d' cells/library | cut -d ' ' -f 1)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 FILTERS := lpf9n hpf11n
 SIZING := $(FILTERS:%=build/sizing/%.json)
-SIZING_SOURCES := sizing/size $(wildcard sizing/*.tcl)
+QUANTISED := $(FILTERS:%=build/sizing/%.quantised.json)
+SIZING_SOURCES := sizing/size sizing/quantise $(wildcard sizing/*.tcl)
+# the section that is drawn, held equal to blocks/tables/n2d5_form_a.json by the sign-off
+SECTION_TABLE := build/sizing/n2d5_form_a.json
 
 .PHONY: all layouts figures sizing check-sizing test signoff pair-sigma switch-op mirror-step clean
 
-all: layouts build/sizing/lpf9n.json
+all: layouts sizing
 
 layouts: $(LAYOUTS)
 
@@ -17,10 +20,16 @@ build/mag/%.mag: cells/library $(wildcard cells/*.tcl) cells/draw
 figures: layouts
 	$(PYTHON_EXE) doc/render_cells.py build/mag doc/figures
 
-sizing: $(SIZING)
+sizing: $(SIZING) $(QUANTISED) $(SECTION_TABLE)
 
 build/sizing/%.json: tests/fixtures/%.filter $(SIZING_SOURCES)
 	sizing/size $< build/sizing
+
+build/sizing/%.quantised.json: build/sizing/%.json cells/library $(SIZING_SOURCES)
+	sizing/quantise $< build/sizing
+
+$(SECTION_TABLE): build/sizing/lpf9n.json cells/library $(SIZING_SOURCES)
+	sizing/quantise --section A:N2/D5 $< $@ > build/sizing/n2d5_form_a.report
 
 # every result is checked, so that one failure does not hide the next
 check-sizing: $(SIZING)

@@ -124,6 +124,11 @@ proc ::diotile::sizing::json_result {description result} {
             constrained [json_search $constrained 0] \
             best [json_assignment $exhaustive] \
             constrained_best [json_assignment $constrained]]
+        set generic [dict get $result forms $form generic]
+        lappend pairs generic [json::write object \
+            assignment [json::write string [section_names [dict get $generic sections]]] \
+            total [json_number [dict get $generic minimum]] \
+            ratio_to_minimum [json_number [expr {[dict get $generic minimum] / [dict get $exhaustive minimum]}]]]
         if {[dict exists $result forms $form listed]} {
             lappend pairs listed [json_assignment [dict get $result forms $form listed]]
         }
@@ -197,6 +202,11 @@ proc ::diotile::sizing::report {description result seconds} {
         if {[dict exists $description reference $form]} {
             lappend lines [format "  the paper's minimum, for comparison only: %.1f" [dict get $description reference $form]]
         }
+        set generic [dict get $result forms $form generic]
+        lappend lines [format "  generic script      %s, total %.4f, %.3f times the minimum" \
+            [section_names [dict get $generic sections]] [dict get $generic minimum] \
+            [expr {[dict get $generic minimum] / $minimum}]]
+        lappend lines "                      (each pole pair, nearest the unit circle first, takes the nearest zero pair left; those poles come last)"
         set shown [list "least total" $exhaustive "least total under the rule" $constrained]
         if {[dict exists $result forms $form listed]} {
             lappend shown "assignment listed in the description" [dict get $result forms $form listed]

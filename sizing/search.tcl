@@ -329,6 +329,47 @@ proc ::diotile::sizing::search {form assignments {minimum ""}} {
         share_within_5pct [expr {double($within) / [llength $scored]}]]
 }
 
+# the assignment of a generic filter script: each pole pair, nearest the unit circle
+# first, takes the nearest zero pair left, and the sections are ordered with the poles
+# nearest the unit circle last
+proc ::diotile::sizing::generic_assignment {} {
+    variable filter
+    set zeros [dict get $filter biquad_zeros]
+    set poles [dict get $filter biquad_poles]
+    set ranked {}
+    set index 0
+    foreach pole $poles {
+        lappend ranked [list $index [dict get $pole radius]]
+        incr index
+    }
+    set ranked [lsort -decreasing -real -index 1 $ranked]
+    set left {}
+    for {set index 0} {$index < [llength $zeros]} {incr index} {
+        lappend left $index
+    }
+    set sections {}
+    foreach item $ranked {
+        lassign $item pole radius
+        set angle [radians [dict get [lindex $poles $pole] angle]]
+        set nearest ""
+        foreach zero $left {
+            set zero_angle [radians [dict get [lindex $zeros $zero] angle]]
+            set distance [expr {hypot($radius * cos($angle) - cos($zero_angle), $radius * sin($angle) - sin($zero_angle))}]
+            if {$nearest eq "" || $distance < [lindex $nearest 1]} {
+                set nearest [list $zero $distance]
+            }
+        }
+        set zero [lindex $nearest 0]
+        set left [lsearch -all -inline -exact -not $left $zero]
+        lappend sections [list $radius [list $zero $pole]]
+    }
+    set first [dict get $filter first_order]
+    if {$first ne ""} {
+        lappend sections [list [dict get $first pole radius] first]
+    }
+    return [lmap item [lsort -increasing -real -index 0 [lreverse $sections]] {lindex $item 1}]
+}
+
 # the whole sizing of one filter description
 proc ::diotile::sizing::size_filter {description} {
     variable filter
@@ -363,6 +404,8 @@ proc ::diotile::sizing::size_filter {description} {
         set exhaustive [search $form $everything]
         set ruled [search $form $constrained [dict get $exhaustive minimum]]
         dict set result forms $form [dict create exhaustive $exhaustive constrained $ruled]
+        set generic [generic_assignment]
+        dict set result forms $form generic [dict create best $generic minimum [assignment_total $form $generic]]
         if {[dict exists $filter listed $form]} {
             set assignment [dict get $filter listed $form]
             dict set result forms $form listed [dict create best $assignment \

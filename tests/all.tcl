@@ -23,7 +23,7 @@ if {$total == 0} {
     puts "tests: no test ran"
     exit 1
 }
-if {[regexp {Test files exiting with errors:} $text]} {
+if {[regexp {Test files exiting with errors:|Test file error:} $text]} {
     set failed [expr {$failed + 1}]
 }
 puts "$passed passed, $failed failed, $skipped skipped"
