@@ -31,10 +31,14 @@ build/sizing/%.quantised.json: build/sizing/%.json cells/library $(SIZING_SOURCE
 $(SECTION_TABLE): build/sizing/lpf9n.json cells/library $(SIZING_SOURCES)
 	sizing/quantise --section A:N2/D5 $< $@ > build/sizing/n2d5_form_a.report
 
-# every result is checked, so that one failure does not hide the next
+# every result is checked, so that one failure does not hide the next; the quantisation is
+# built here, after the sizing, because a wrong sizing can leave no N2/D5 section to quantise
 check-sizing: $(SIZING)
-	@status=0; for filter in $(FILTERS); do \
-	    python3 checker/check_sizing.py tests/fixtures/$$filter.filter build/sizing/$$filter.json || status=1; \
+	@status=0; $(MAKE) --no-print-directory $(QUANTISED) $(SECTION_TABLE) || status=1; \
+	for filter in $(FILTERS); do \
+	    table=; if [ $$filter = lpf9n ]; then table="--table $(SECTION_TABLE)"; fi; \
+	    python3 checker/check_sizing.py tests/fixtures/$$filter.filter build/sizing/$$filter.json \
+	        --quantised build/sizing/$$filter.quantised.json $$table || status=1; \
 	done; exit $$status
 
 test:

@@ -4,10 +4,11 @@ proc leaf::mim_unit_defaults {} {
     return {w 5.0 l 5.0}
 }
 
-# the PDK's generator draws 2 to 30 um
+# 1 to 30 um: capm.1 allows the 1 um, under the 2 um of the PDK's generator, that a
+# trimmed unit for a small fraction needs
 proc leaf::mim_size_check {procedure parameters} {
     foreach key {w l} {
-        set value [leaf::need_length $procedure $parameters $key 2.0]
+        set value [leaf::need_length $procedure $parameters $key 1.0]
         if {$value > 30.0} {
             leaf::refuse $procedure $key $value "the cap must be at most 30 um"
         }

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+import argparse
+import ast
+import functools
 import itertools
 import json
 import math
@@ -13,6 +16,7 @@ import numpy as np
 FORMS = ("A", "B")
 ASSIGNMENTS = ("best", "constrained_best")
 WITHIN_FACTOR = 1.05
+CELL_TABLE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "library")
 
 GRID_POINTS = 2 ** 15 + 1
 ZOOM_POINTS = 33
@@ -29,6 +33,15 @@ TOLERANCES = {
     "unit": ("absolute", 1e-9),
     "sum": ("relative", 1e-9),
     "share": ("relative", 1e-9),
+    "normalised": ("relative", 1e-12),
+    "kit": ("relative", 1e-9),
+    "drawn": ("relative", 1e-9),
+    "rounding": ("absolute", 1e-6),
+    "noise": ("absolute", 0.1),
+    "frequency": ("absolute", 1e-6),
+    "quality": ("relative", 1e-6),
+    "shift": ("absolute", 1e-6),
+    "convergence": ("relative", 1e-9),
 }
 
 BIQUAD_GROUPS = (("C10", "C11", "C12", "C13", "C14"), ("C20", "C21", "C22", "C23"))
@@ -750,6 +763,10 @@ def read_result(result):
             read["forms"][form][key] = read_assignment(block, key, where)
         if "listed" in block:
             read["forms"][form]["listed"] = read_assignment(block, "listed", where)
+        generic = member(block, "generic", "object", where)
+        read["forms"][form]["generic"] = {
+            name: member(generic, name, kind, f"{where}.generic")
+            for name, kind in (("assignment", "string"), ("total", "number"), ("ratio_to_minimum", "number"))}
     return read
 
 
@@ -1029,6 +1046,7 @@ def check(description, raw_result):
         constrained_totals = search.assignment_totals(form, constrained)
         check_search(form, "constrained", found["constrained"], constrained_totals, constrained, minimum,
                      found["constrained_best"], notes)
+        check_generic(description, form, found["generic"], search, minimum)
         if form in description.listed:
             own = float(search.assignment_totals(form, [description.listed[form]])[0])
             if not agrees("minimum", found["listed"]["total"], own):
@@ -1041,25 +1059,1207 @@ def check(description, raw_result):
     return "; ".join(summary + notes)
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: check_sizing.py DESCRIPTION RESULT", file=sys.stderr)
-        return 2
-    name = os.path.splitext(os.path.basename(argv[1]))[0]
+def check_generic(description, form, found, search, minimum):
+    sequence = generic_sequence(description)
+    text = sequence_text(sequence)
+    if found["assignment"] != text:
+        fail(f"form {form}: generic.assignment is {found['assignment']}, the generic script's rule gives {text}")
+    total = float(search.assignment_totals(form, [sequence])[0])
+    if not agrees("minimum", found["total"], total):
+        fail(f"form {form}: generic.total is {number_text(found['total'])}, own sizing of {text} gives "
+             f"{number_text(total)}, not within {tolerance_text('minimum')}")
+    if not agrees("minimum", found["ratio_to_minimum"], total / minimum):
+        fail(f"form {form}: generic.ratio_to_minimum is {number_text(found['ratio_to_minimum'])}, "
+             f"own {number_text(total / minimum)}, not within {tolerance_text('minimum')}")
+
+
+# generic filter script
+
+def generic_sequence(description):
+    """Each biquad pole, largest radius first, takes the nearest zero left on the unit circle;
+    sections then run by pole radius, the first-order one among them."""
+    poles = sorted((description.pole(name) for name in description.biquad_poles), key=lambda pole: -pole.radius)
+    left = [description.zero(name) for name in description.biquad_zeros]
+    picked = []
+    for pole in poles:
+        place = pole.radius * np.exp(1j * math.radians(pole.angle))
+        zero = min(left, key=lambda item: abs(place - np.exp(1j * math.radians(item.angle))))
+        left.remove(zero)
+        picked.append((pole.radius, (zero.name, pole.name)))
+    if description.first:
+        picked.append((description.pole(description.first[1]).radius, description.first))
+    # equal radii: the later pick goes first, as the sizing tool sorts
+    order = sorted(range(len(picked)), key=lambda index: (picked[index][0], -index))
+    return tuple(picked[index][1] for index in order)
+
+
+# kit MIM model
+
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                "f": 1e-15}
+SPICE_NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+SPICE_ASSIGNMENT = re.compile(r"(?:^|(?<=[\s,]))([a-z_]\w*)\s*=(?!=)", re.IGNORECASE)
+SPICE_FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "abs": abs,
+                   # a distribution stands at its nominal value, the first argument
+                   "agauss": lambda nominal, *spread: nominal, "gauss": lambda nominal, *spread: nominal}
+
+MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_capacitors.spice"
+KIT_GLOBALS = "sky130A/libs.tech/combined/continuous/models_global.spice"
+# cap corner: section of the combined library and the parameter file it includes
+CAP_CORNERS = {"typical": ("tt", "continuous/parameters_cap_nom.spice"),
+               "high": ("hh", "continuous/parameters_cap_high.spice"),
+               "low": ("ll", "continuous/parameters_cap_low.spice")}
+LIBRARY_SWITCHES = ("corner_factor", "process_mc_factor", "mismatch_factor", "mc_pr_switch", "mc_mm_switch")
+PROBES = ((1.0, 1.0), (5.0, 5.0), (1.0, 5.0), (5.0, 1.0))
+PROBE_CHECKS = ((2.305, 3.6), (30.0, 0.75))
+
+
+def spice_statements(path):
+    """Statements of a SPICE file with continuation lines joined and comments dropped."""
     try:
-        description = parse_description(argv[1])
-        summary = check(description, load_result(argv[2]))
+        with open(path, encoding="utf-8", errors="replace") as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise InputError(f"the kit file {path} cannot be read: {error.strerror}") from None
+    statements = []
+    for line in lines:
+        text = re.split(r";|\s\$\s", line, maxsplit=1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if statements:
+                statements[-1] += " " + text[1:].strip()
+            continue
+        statements.append(text)
+    return statements
+
+
+def spice_assignments(text):
+    """name = value pairs of a statement; braces and quotes only group, so they go."""
+    marks = list(SPICE_ASSIGNMENT.finditer(text))
+    pairs = {}
+    for mark, following in zip(marks, marks[1:] + [None]):
+        value = text[mark.end():following.start() if following else len(text)]
+        pairs[mark.group(1).lower()] = re.sub(r"[{}'\"]", "", value).strip()
+    return pairs
+
+
+class SpiceScope:
+    """Parameter expressions evaluated on demand, as ngspice would at a fixed corner."""
+
+    def __init__(self, expressions, source):
+        self.expressions = dict(expressions)
+        self.source = source
+        self.values = {}
+
+    def value(self, name, trail=()):
+        name = name.lower()
+        if name in self.values:
+            return self.values[name]
+        if name not in self.expressions:
+            raise InputError(f"the kit parameter {name} is not defined in {self.source}")
+        if name in trail:
+            raise InputError(f"the kit parameter {name} is defined through itself in {self.source}")
+        value = self.evaluate(self.expressions[name], trail + (name,))
+        self.values[name] = value
+        return value
+
+    def evaluate(self, text, trail=()):
+        python = SPICE_NUMBER.sub(lambda match: repr(float(match.group(1)) *
+                                                     SPICE_SCALES.get((match.group(2) or "").lower(), 1.0)), text)
+        try:
+            tree = ast.parse(python, mode="eval")
+        except SyntaxError:
+            raise InputError(f"the kit expression '{text}' in {self.source} cannot be read") from None
+        value = self.node(tree.body, text, trail)
+        if not math.isfinite(value):
+            raise InputError(f"the kit expression '{text}' in {self.source} is not finite")
+        return value
+
+    def node(self, item, text, trail):
+        operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
+                     ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
+        if isinstance(item, ast.Constant) and isinstance(item.value, (int, float)):
+            return float(item.value)
+        if isinstance(item, ast.Name):
+            return self.value(item.id, trail)
+        if isinstance(item, ast.UnaryOp) and isinstance(item.op, (ast.USub, ast.UAdd)):
+            value = self.node(item.operand, text, trail)
+            return -value if isinstance(item.op, ast.USub) else value
+        if isinstance(item, ast.BinOp) and type(item.op) in operators:
+            return operators[type(item.op)](self.node(item.left, text, trail), self.node(item.right, text, trail))
+        if isinstance(item, ast.Call) and isinstance(item.func, ast.Name) and item.func.id.lower() in SPICE_FUNCTIONS:
+            return SPICE_FUNCTIONS[item.func.id.lower()](*(self.node(argument, text, trail) for argument in item.args))
+        raise InputError(f"the kit expression '{text}' in {self.source} holds what the checker cannot evaluate")
+
+
+def library_section(statements, name, path):
+    inside, found = False, None
+    for statement in statements:
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == name:
+            inside, found = True, []
+        elif keyword == ".endl" and inside:
+            return found
+        elif inside:
+            found.append(statement)
+    raise InputError(f"{path} holds no complete section .lib {name}")
+
+
+def device_definition(statements, path):
+    """Defaults, parameter statements and the capacitor element of the MIM subcircuit."""
+    body = None
+    for statement in statements:
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == MIM_DEVICE:
+            header = statement.split(None, 2)[2] if len(words) > 2 else ""
+            body = {"defaults": spice_assignments(header), "parameters": [], "elements": []}
+        elif body is not None and keyword == ".ends":
+            break
+        elif body is not None:
+            if keyword == ".param":
+                body["parameters"].append(spice_assignments(statement[len(".param"):]))
+            elif keyword.startswith("c"):
+                body["elements"].append(statement)
+    if body is None:
+        raise InputError(f"{path} holds no subcircuit {MIM_DEVICE}")
+    if len(body["elements"]) != 1:
+        raise InputError(f"{path}: {MIM_DEVICE} holds {len(body['elements'])} capacitors, the checker reads one")
+    element = body["elements"][0]
+    assigned = spice_assignments(element)
+    if "c" in assigned:
+        body["value"] = assigned["c"]
+    else:
+        words = element.split()
+        if len(words) < 4:
+            raise InputError(f"{path}: the capacitor of {MIM_DEVICE} has no value")
+        body["value"] = re.sub(r"[{}'\"]", "", words[3])
+    return body
+
+
+@dataclass
+class MimModel:
+    """C(w, l) = area w l + width w + length l + constant in F, um, fitted to the kit's own
+    expressions at every cap corner."""
+    coefficients: dict
+    parameters: dict
+    source: str
+
+    def capacitance(self, corner, w, l):
+        area, width, length, constant = self.coefficients[corner]
+        return area * w * l + width * w + length * l + constant
+
+    def square_side(self, target):
+        area, width, length, constant = self.coefficients["typical"]
+        linear = 0.5 * (width + length)
+        excess = target - constant
+        return excess / (linear + math.sqrt(linear * linear + area * excess))
+
+    def plate_length(self, target, w):
+        area, width, length, constant = self.coefficients["typical"]
+        return (target - constant - width * w) / (area * w + length)
+
+
+def read_kit_model(pdk_root):
+    if not pdk_root:
+        raise InputError("PDK_ROOT is not set, so the kit's MIM model cannot be read")
+    library_path = os.path.join(pdk_root, KIT_LIBRARY)
+    models_path = os.path.join(pdk_root, KIT_MODELS)
+    globals_path = os.path.join(pdk_root, KIT_GLOBALS)
+    library = spice_statements(library_path)
+    device = device_definition(spice_statements(models_path), models_path)
+    shared = {}
+    for statement in spice_statements(globals_path):
+        if statement.split()[0].lower() == ".param":
+            shared.update(spice_assignments(statement[len(".param"):]))
+
+    coefficients, parameters = {}, {}
+    for corner, (section, included) in CAP_CORNERS.items():
+        statements = library_section(library, section, library_path)
+        includes = [statement.split(None, 1)[1].strip().strip("'\"") for statement in statements
+                    if statement.split()[0].lower() == ".include"]
+        for needed in (included, "continuous/models_capacitors.spice", "continuous/models_global.spice"):
+            if needed not in includes:
+                raise InputError(f"{library_path}: .lib {section} does not include {needed}")
+        switches = {}
+        for statement in statements:
+            if statement.split()[0].lower() == ".param":
+                switches.update(spice_assignments(statement[len(".param"):]))
+        for name in LIBRARY_SWITCHES:
+            if name not in switches:
+                raise InputError(f"{library_path}: .lib {section} does not set {name}")
+        parameter_path = os.path.join(os.path.dirname(library_path), included)
+        corner_parameters = {}
+        for statement in spice_statements(parameter_path):
+            if statement.split()[0].lower() == ".param":
+                corner_parameters.update(spice_assignments(statement[len(".param"):]))
+        for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+            if name not in corner_parameters:
+                raise InputError(f"{parameter_path} does not define {name}")
+        source = f"{parameter_path} with .lib {section} of {library_path}"
+        expressions = {**shared, **corner_parameters, **switches}
+        corner_scope = SpiceScope(expressions, source)
+        parameters[corner] = {"ca_f_per_um2": corner_scope.value("sw_cap_mim_ca"),
+                              "dw_um": corner_scope.value("sw_cap_mim_dw") * 1e6}
+
+        def device_capacitance(w, l):
+            names = dict(expressions)
+            names.update(device["defaults"])
+            names.update({"w": repr(w), "l": repr(l)})
+            for block in device["parameters"]:
+                names.update(block)
+            return SpiceScope(names, f"{MIM_DEVICE} of {models_path} with {source}").evaluate(device["value"])
+
+        probes = np.array([[w * l, w, l, 1.0] for w, l in PROBES])
+        fitted = np.linalg.solve(probes, [device_capacitance(w, l) for w, l in PROBES])
+        for w, l in PROBE_CHECKS:
+            kit = device_capacitance(w, l)
+            own = float(np.dot(fitted, [w * l, w, l, 1.0]))
+            if abs(own - kit) > 1e-12 * abs(kit):
+                raise InputError(f"{MIM_DEVICE} of {models_path} at the {corner} corner is not bilinear in w "
+                                 f"and l ({w} x {l} um gives {kit:.6e} F, the fit {own:.6e} F)")
+        coefficients[corner] = tuple(float(value) for value in fitted)
+    return MimModel(coefficients, parameters, models_path)
+
+
+def read_unit_row(path):
+    """w and l of the mim_unit row of the cell table, in um."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read the cell table {path}: {error.strerror}") from None
+    rows = [line.split(None, 2) for line in lines if line.split() and line.split()[0] == "mim_unit"]
+    if len(rows) != 1 or len(rows[0]) != 3:
+        raise InputError(f"{path} must hold one mim_unit row with its parameters")
+    words = rows[0][2].strip().strip("{}").split()
+    values = dict(zip(words[0::2], words[1::2]))
+    try:
+        return float(values["w"]), float(values["l"])
+    except (KeyError, ValueError):
+        raise InputError(f"{path}: the mim_unit row gives no w and l") from None
+
+
+# drawing of one capacitor
+
+QUANTISE_RULES = {"least_units": 4, "least_whole_with_trim": 3, "dynamic_range_db": 61.0, "full_scale_peak_v": 0.5,
+                  "temperature_k": 300.15, "samples_per_period": 2, "grid_um": 0.005, "least_side_um": 1.0}
+# the sizing tool's own allowances on rule 1 and on the floor of a capacitor's units
+UNIT_SLACK = 1e-9
+BOLTZMANN = 1.380649e-23
+ROUNDING_KINDS = ("dropped", "smallest", "whole")
+
+
+@dataclass
+class Drawing:
+    whole: int
+    trim: tuple
+    kind: str
+    fraction: float
+
+
+def on_grid(value):
+    steps = value / QUANTISE_RULES["grid_um"]
+    return math.floor(steps + 0.5) * QUANTISE_RULES["grid_um"]
+
+
+def draw_capacitor(units, model, unit_size):
+    """Whole units and at most one trimmed unit for a capacitor of the given units.
+
+    The checker draws a capacitor as sizing/mim.tcl does, so that the multipliers can be
+    judged one below the chosen ones:
+    - whole = floor(units + 1e-9), fraction = units - whole; under 1e-9 nothing is added
+    - a fraction under half the smallest plate, a square of the least side, is dropped
+    - a fraction under the smallest plate is drawn as that plate
+    - otherwise a square plate of the fraction's capacitance at the typical corner, its side
+      rounded to the grid, at least the least side and at most the unit's; the length is then
+      solved for that width and rounded to the grid, at least the least side
+    - a plate that comes out the full unit in both sides is drawn as one more whole unit
+    """
+    least = QUANTISE_RULES["least_side_um"]
+    unit = model.capacitance("typical", *unit_size)
+    whole = int(math.floor(units + UNIT_SLACK))
+    fraction = max(0.0, units - whole)
+    smallest = model.capacitance("typical", least, least) / unit
+    if fraction < UNIT_SLACK:
+        return Drawing(whole, None, None, fraction)
+    if fraction < smallest:
+        if fraction < 0.5 * smallest:
+            return Drawing(whole, None, "dropped", fraction)
+        return Drawing(whole, (least, least), "smallest", fraction)
+    target = fraction * unit
+    w = max(least, on_grid(min(model.square_side(target), min(unit_size))))
+    l = max(least, on_grid(model.plate_length(target, w)))
+    if w >= unit_size[0] - UNIT_SLACK and l >= unit_size[1] - UNIT_SLACK:
+        return Drawing(whole + 1, None, "whole", fraction)
+    return Drawing(whole, (w, l), None, fraction)
+
+
+def drawn_farads(drawing, model, unit_size, corner):
+    value = drawing.whole * model.capacitance(corner, *unit_size)
+    if drawing.trim:
+        value += model.capacitance(corner, *drawing.trim)
+    return value
+
+
+def present_groups(kind, normalised):
+    groups = BIQUAD_GROUPS if kind == "biquad" else FIRST_ORDER_GROUPS
+    return {str(number): [name for name in group if normalised[name] != 0]
+            for number, group in enumerate(groups, 1)}
+
+
+def group_of(kind, name):
+    groups = BIQUAD_GROUPS if kind == "biquad" else FIRST_ORDER_GROUPS
+    return next(str(number) for number, group in enumerate(groups, 1) if name in group)
+
+
+def draw_section(kind, normalised, multipliers, model, unit_size):
+    drawings = {}
+    for group, names in present_groups(kind, normalised).items():
+        for name in names:
+            drawings[name] = draw_capacitor(multipliers[group] * normalised[name], model, unit_size)
+    return drawings
+
+
+def section_farads(normalised, drawings, model, unit_size, corner):
+    return {name: drawn_farads(drawings[name], model, unit_size, corner) if name in drawings else 0.0
+            for name in normalised}
+
+
+def least_capacitor(units):
+    """Name and units of the smallest capacitor; the first of equal ones."""
+    name = min(units, key=lambda item: units[item])
+    return name, units[name]
+
+
+def fewest_whole_under_trim(drawings):
+    """Name and whole units of the trimmed capacitor with the fewest whole units, or None."""
+    trimmed = [(name, drawing.whole) for name, drawing in drawings.items() if drawing.trim]
+    if not trimmed:
+        return None
+    return min(trimmed, key=lambda item: item[1])
+
+
+# kT/C noise
+
+NOISE_INTERVALS = 2 ** 20
+# the least multipliers for noise are scanned on a coarser grid; the halving test still holds
+SCAN_INTERVALS = 2 ** 12
+LARGEST_MULTIPLIER = 100000
+SWITCHED = {"biquad": {"C11": 0, "C13": 0, "C21": 1, "C22": 1},
+            "first_order": {"C2": 0, "C3": 0, "C4": 0, "C5": 0}}
+
+
+@functools.lru_cache(maxsize=None)
+def noise_grid(intervals):
+    return NoiseGrid(intervals)
+
+
+class NoiseGrid:
+    """Uniform grid over [0, pi] for (1/pi) times the integral of |G|^2 by the trapezoid rule."""
+
+    def __init__(self, intervals):
+        self.intervals = intervals
+        self.delay = np.exp(-1j * np.linspace(0.0, math.pi, intervals + 1))
+
+    @staticmethod
+    def trapezoid(values):
+        return (values.sum() - 0.5 * (values[0] + values[-1])) / (values.size - 1)
+
+    def mean_square(self, transfer):
+        """The integral on this grid and on every other point of it."""
+        power = transfer.real ** 2 + transfer.imag ** 2
+        return self.trapezoid(power), self.trapezoid(power[::2])
+
+
+def charge_transfers(kind, c, delay):
+    """V1 and Vout per unit charge on the virtual ground of each op-amp."""
+    if kind == "first_order":
+        return {(0, "vout"): 1.0 / ((c["C0"] + c["C4"]) - (c["C0"] - c["C5"]) * delay)}
+    difference = 1.0 - delay
+    second = c["C20"] * difference + c["C21"]
+    first_feedback = c["C11"] + c["C12"] * difference
+    determinant = c["C10"] * difference * second + c["C22"] * delay * first_feedback
+    return {(0, "v1"): second / determinant, (0, "vout"): c["C22"] * delay / determinant,
+            (1, "v1"): -first_feedback / determinant, (1, "vout"): c["C10"] * difference / determinant}
+
+
+def section_noise(kind, farads, grid):
+    """Noise power and the share of every switched capacitor at each output, in V^2."""
+    kt = BOLTZMANN * QUANTISE_RULES["temperature_k"]
+    transfers = charge_transfers(kind, farads, grid.delay)
+    gains = {}
+    for key, transfer in transfers.items():
+        fine, coarse = grid.mean_square(transfer)
+        if not (np.isfinite(fine) and abs(fine - coarse) <= TOLERANCES["convergence"][1] * fine):
+            raise ValueError(f"the noise integral of {key} did not converge on {grid.intervals} intervals "
+                             f"({fine:.6e} against {coarse:.6e} on half of them)")
+        gains[key] = fine
+    noise = {}
+    for output in OUTPUTS[kind]:
+        shares = {name: QUANTISE_RULES["samples_per_period"] * kt * farads[name] * gains[(opamp, output)]
+                  for name, opamp in SWITCHED[kind].items() if farads[name] != 0}
+        power = sum(shares.values())
+        noise[output] = {"power": power, "shares": shares, "dynamic_range_db": dynamic_range(power)}
+    return noise
+
+
+def dynamic_range(power):
+    full = QUANTISE_RULES["full_scale_peak_v"]
+    return 10.0 * math.log10(full * full / 2.0 / power)
+
+
+# poles and zeros
+
+def first_root(coefficients):
+    """The root of a0 + a1 z^-1 (+ a2 z^-2) that the sizing tool reports: the upper one of a
+    complex pair, of real ones (-a1 + sqrt(a1^2 - 4 a0 a2)) / (2 a0)."""
+    coefficients = list(coefficients)
+    while len(coefficients) > 1 and coefficients[-1] == 0:
+        coefficients.pop()
+    roots = np.roots(coefficients)
+    upper = roots[roots.imag > 0]
+    if upper.size:
+        return complex(upper[0])
+    real = np.sort(roots.real)
+    return complex(real[-1] if coefficients[0] > 0 else real[0])
+
+
+def root_figures(root):
+    logarithm = np.log(root)
+    size = abs(logarithm)
+    quality = size / (-2.0 * logarithm.real) if logarithm.real < 0 else math.inf
+    return size / (2.0 * math.pi), quality
+
+
+def section_roots(kind, capacitors):
+    numerators, denominator = section_transfer(kind, capacitors)
+    pole_f, pole_q = root_figures(first_root(denominator))
+    zero_f, _ = root_figures(first_root(numerators["vout"]))
+    figures = {"pole_f": pole_f, "zero_f": zero_f}
+    if kind == "biquad":
+        figures["pole_q"] = pole_q
+    return figures
+
+
+def section_poles(kind, capacitors):
+    _, denominator = section_transfer(kind, capacitors)
+    coefficients = list(denominator)
+    while coefficients[-1] == 0:
+        coefficients.pop()
+    return np.roots(coefficients)
+
+
+def rounded_units(kind, normalised, multipliers):
+    rounded = {name: 0.0 for name in normalised}
+    for group, names in present_groups(kind, normalised).items():
+        for name in names:
+            rounded[name] = float(max(1, math.floor(multipliers[group] * normalised[name] + 0.5)))
+    return rounded
+
+
+# quantised results
+
+class Field:
+    """A value of an input file and where it lies, for messages that name both."""
+
+    def __init__(self, value, where, source):
+        self.value, self.where, self.source = value, where, source
+
+    def refuse(self, text):
+        raise InputError(f"{self.source}: {self.where or 'the top level'} {text}")
+
+    def __getitem__(self, key):
+        if isinstance(key, int):
+            if not isinstance(self.value, list):
+                self.refuse("is not an array")
+            where = f"{self.where}[{key}]"
+            if not 0 <= key < len(self.value):
+                raise InputError(f"{self.source}: {where} is missing")
+            return Field(self.value[key], where, self.source)
+        if not isinstance(self.value, dict):
+            self.refuse("is not an object")
+        where = f"{self.where}.{key}" if self.where else key
+        if key not in self.value:
+            raise InputError(f"{self.source}: {where} is missing")
+        return Field(self.value[key], where, self.source)
+
+    @property
+    def null(self):
+        return self.value is None
+
+    def number(self):
+        if not KINDS["number"](self.value):
+            self.refuse(f"is {json.dumps(self.value)[:40]}, not a number")
+        if not math.isfinite(self.value):
+            self.refuse("is not a finite number")
+        return float(self.value)
+
+    def integer(self):
+        if not KINDS["integer"](self.value):
+            self.refuse(f"is {json.dumps(self.value)[:40]}, not an integer")
+        return self.value
+
+    def text(self):
+        if not KINDS["string"](self.value):
+            self.refuse(f"is {json.dumps(self.value)[:40]}, not a string")
+        return self.value
+
+    def keys(self):
+        if not isinstance(self.value, dict):
+            self.refuse("is not an object")
+        return list(self.value)
+
+    def elements(self):
+        if not isinstance(self.value, list):
+            self.refuse("is not an array")
+        return [self[index] for index in range(len(self.value))]
+
+
+def load_input(path, what):
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise InputError(f"cannot read the {what} {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise InputError(f"the {what} {path} is not UTF-8 text") from None
+    try:
+        value = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise InputError(f"the {what} {path} is not valid JSON: {error.msg} at line {error.lineno} "
+                         f"column {error.colno}") from None
+    non_finite = find_non_finite(value, "")
+    if non_finite:
+        raise InputError(f"{path}: {non_finite}")
+    return Field(value, "", path)
+
+
+class Findings:
+    def __init__(self):
+        self.messages = []
+        self.problems = []
+
+    def fail(self, message):
+        self.messages.append(message)
+
+
+def relative_text(value, reference):
+    return f"{number_text(value)}, own {number_text(reference)}"
+
+
+@dataclass
+class Basis:
+    model: MimModel
+    unit_size: tuple
+    unit_farads: dict
+
+
+def check_basis(top, description, model, unit_row, findings):
+    """Filter echo, unit, kit model and rules of a quantised file."""
+    if top["filter"].text() != description.name:
+        findings.fail(f"filter is {top['filter'].value}, the description is {description.name}")
+    if not agrees("echo", top["fs_hz"].number(), description.fs):
+        findings.fail(f"fs_hz is {number_text(top['fs_hz'].value)}, the description gives {number_text(description.fs)}")
+
+    unit = top["unit"]
+    if unit["cell"].text() != "mim_unit":
+        findings.fail(f"unit.cell is {unit['cell'].value}, not mim_unit")
+    unit_size = (unit["w_um"].number(), unit["l_um"].number())
+    if unit_size != unit_row:
+        findings.fail(f"unit is {unit_size[0]:g} x {unit_size[1]:g} um, the cell table's mim_unit row "
+                      f"{unit_row[0]:g} x {unit_row[1]:g} um")
+    unit_farads = {corner: model.capacitance(corner, *unit_size) for corner in CAP_CORNERS}
+    for corner, farads in unit_farads.items():
+        value = unit[f"{corner}_ff"].number()
+        if not agrees("kit", value, 1e15 * farads):
+            findings.fail(f"unit.{corner}_ff is {relative_text(value, 1e15 * farads)} from the kit, "
+                          f"not within {tolerance_text('kit')}")
+
+    block = top["model"]
+    if block["device"].text() != MIM_DEVICE:
+        findings.fail(f"model.device is {block['device'].value}, not {MIM_DEVICE}")
+    corners = block["corners"]
+    if sorted(corners.keys()) != sorted(CAP_CORNERS):
+        findings.fail(f"model.corners holds {', '.join(corners.keys())}, not {', '.join(CAP_CORNERS)}")
+    for corner in CAP_CORNERS:
+        for name, own in model.parameters[corner].items():
+            value = corners[corner][name].number()
+            if not agrees("kit", value, own):
+                findings.fail(f"model.corners.{corner}.{name} is {relative_text(value, own)} from the kit, "
+                              f"not within {tolerance_text('kit')}")
+
+    rules = top["rules"]
+    for name, own in QUANTISE_RULES.items():
+        value = rules[name].number()
+        if not agrees("echo", value, own):
+            findings.fail(f"rules.{name} is {number_text(value)}, the project's rule is {number_text(own)}")
+    return Basis(model, unit_size, unit_farads)
+
+
+def section_key(section):
+    return f"section {section['position']} ({section['zero']}/{section['pole']})"
+
+
+def check_quantised_section(label, found, sizing_section, basis, findings, grid):
+    """Every figure of one quantised section against the checker's own; returns the
+    differences of the noise figures in dB."""
+    model, unit_size = basis.model, basis.unit_size
+    kind = sizing_section["kind"]
+    normalised = sizing_section["capacitors"]
+    for key in ("position", "kind", "zero", "pole"):
+        value = found[key].integer() if key == "position" else found[key].text()
+        if value != sizing_section[key]:
+            findings.fail(f"{label}: {key} is {value}, the sizing result's best assignment has {sizing_section[key]}")
+            return {}
+
+    groups = present_groups(kind, normalised)
+    multipliers_field = found["multipliers"]
+    if sorted(multipliers_field.keys()) != sorted(groups):
+        findings.fail(f"{label}: multipliers are given for groups {', '.join(multipliers_field.keys())}, "
+                      f"the section has groups {', '.join(groups)}")
+        return {}
+    multipliers = {group: multipliers_field[group].integer() for group in groups}
+    if any(m < 1 for m in multipliers.values()):
+        findings.fail(f"{label}: multipliers {multipliers} must be at least 1")
+        return {}
+
+    capacitors = found["capacitors"]
+    present = [name for names in groups.values() for name in names]
+    if sorted(capacitors.keys()) != sorted(present):
+        findings.fail(f"{label}: capacitors are {', '.join(capacitors.keys())}, the non-zero ones of the sizing "
+                      f"result are {', '.join(present)}")
+        return {}
+
+    drawings = draw_section(kind, normalised, multipliers, model, unit_size)
+    for name in present:
+        check_capacitor(f"{label}, {name}", capacitors[name], kind, name, normalised[name], multipliers,
+                        drawings[name], basis, findings)
+
+    farads = {corner: section_farads(normalised, drawings, model, unit_size, corner) for corner in CAP_CORNERS}
+    for corner, values in farads.items():
+        poles = section_poles(kind, values)
+        if np.max(np.abs(poles)) >= 1.0:
+            findings.fail(f"{label}: drawn at the {corner} corner, a pole lies at radius "
+                          f"{number_text(float(np.max(np.abs(poles))))}, not inside the unit circle")
+            return {}
+
+    noise = section_noise(kind, farads["typical"], grid)
+    low = rule_3_text(noise)
+    if low:
+        findings.fail(f"{label}: with {multipliers_text(multipliers)} the section breaks {low}")
+    check_groups(label, found["groups"], kind, normalised, multipliers, drawings, noise, basis, findings)
+    differences = check_noise(label, found["noise"], kind, noise, findings)
+    check_response(label, found["response"], kind, normalised, multipliers, farads, findings)
+    check_targets(label, found["targets"], kind, farads["typical"], basis, findings)
+
+    area = found["area"]
+    units = sum(drawing.whole + (1 if drawing.trim else 0) for drawing in drawings.values())
+    if area["units"].number() != units:
+        findings.fail(f"{label}: area.units is {number_text(area['units'].value)}, the capacitors take {units} units")
+    return differences
+
+
+def check_capacitor(label, found, kind, name, normalised, multipliers, own, basis, findings):
+    model, unit_size = basis.model, basis.unit_size
+    group = group_of(kind, name)
+    if str(found["group"].integer()) != group:
+        findings.fail(f"{label}: group is {found['group'].value}, {name} belongs to group {group}")
+    value = found["normalised"].number()
+    if not agrees("normalised", value, normalised):
+        findings.fail(f"{label}: normalised is {number_text(value)}, the sizing result gives "
+                      f"{number_text(normalised)}, not within {tolerance_text('normalised')}")
+    wanted = multipliers[group] * normalised
+    units = found["units"].number()
+    if not agrees("normalised", units, wanted):
+        findings.fail(f"{label}: units is {number_text(units)}, m = {multipliers[group]} times normalised is "
+                      f"{number_text(wanted)}, not within {tolerance_text('normalised')}")
+
+    whole = found["whole"].integer()
+    trim = None if found["trim"].null else (found["trim"]["w_um"].number(), found["trim"]["l_um"].number())
+    rounding = found["rounding"]
+    kind_found = None if rounding.null else rounding["kind"].text()
+    drawing = Drawing(whole, trim, kind_found, 0.0)
+    unit = basis.unit_farads["typical"]
+
+    # drawing rules
+    if whole < 0:
+        findings.fail(f"{label}: whole is {whole}")
+    if trim:
+        for side, text in zip(trim, ("w_um", "l_um")):
+            steps = side / QUANTISE_RULES["grid_um"]
+            if abs(steps - round(steps)) > 1e-6:
+                findings.fail(f"{label}: trim.{text} {number_text(side)} is off the {QUANTISE_RULES['grid_um']} um grid")
+            if side < QUANTISE_RULES["least_side_um"] - 1e-9:
+                findings.fail(f"{label}: trim.{text} {number_text(side)} is under the least side "
+                              f"{QUANTISE_RULES['least_side_um']} um")
+        trim_farads = model.capacitance("typical", *trim)
+        if trim[0] > unit_size[0] or trim[1] > unit_size[1] or trim_farads >= unit:
+            findings.fail(f"{label}: the trimmed unit {trim[0]:g} x {trim[1]:g} um is not smaller than the "
+                          f"{unit_size[0]:g} x {unit_size[1]:g} um unit")
+        if whole < QUANTISE_RULES["least_whole_with_trim"]:
+            findings.fail(f"{label}: {whole} whole units under a trimmed unit, rule 2 needs at least "
+                          f"{QUANTISE_RULES['least_whole_with_trim']}")
+        trim_units = found["trim"]["units"].number()
+        if not agrees("drawn", trim_units, trim_farads / unit):
+            findings.fail(f"{label}: trim.units is {relative_text(trim_units, trim_farads / unit)}, "
+                          f"not within {tolerance_text('drawn')}")
+
+    # drawn capacitance at every corner
+    for corner in CAP_CORNERS:
+        farads = drawn_farads(drawing, model, unit_size, corner)
+        figures = found["drawn"][corner]
+        for figure, own_value in (("ff", 1e15 * farads), ("units", farads / basis.unit_farads[corner])):
+            value = figures[figure].number()
+            if not agrees("drawn", value, own_value):
+                findings.fail(f"{label}: drawn.{corner}.{figure} is {relative_text(value, own_value)}, "
+                              f"not within {tolerance_text('drawn')}")
+
+    # rounding of the fraction
+    drawn_units = drawn_farads(drawing, model, unit_size, "typical") / unit
+    error = drawn_units - units
+    least = QUANTISE_RULES["least_side_um"]
+    if kind_found is None:
+        if abs(error) > 0.01:
+            findings.fail(f"{label}: drawn {number_text(drawn_units)} units for {number_text(units)} wanted, "
+                          f"{error:+.4f} units with no rounding recorded")
+    elif kind_found not in ROUNDING_KINDS:
+        findings.fail(f"{label}: rounding.kind is {kind_found}, not one of {', '.join(ROUNDING_KINDS)}")
+    else:
+        recorded = rounding["error_units"].number()
+        fraction = rounding["fraction"].number()
+        if abs(fraction - own.fraction) > TOLERANCES["rounding"][1]:
+            findings.fail(f"{label}: rounding.fraction is {relative_text(fraction, own.fraction)}")
+        expected = error
+        if kind_found == "smallest":
+            expected = model.capacitance("typical", least, least) / unit - fraction
+            if abs(error - expected) > TOLERANCES["rounding"][1]:
+                findings.fail(f"{label}: the smallest plate adds {error:+.7f} units, the 1 x 1 um plate less the "
+                              f"fraction is {expected:+.7f}")
+        if not agrees("rounding", recorded, expected):
+            findings.fail(f"{label}: rounding.error_units is {number_text(recorded)}, the drawing is "
+                          f"{number_text(expected)} units off, not within {tolerance_text('rounding')}")
+
+    # own drawing
+    own_text = drawing_text(own)
+    if (own.whole, own.kind) != (whole, kind_found) or (own.trim is None) != (trim is None) or \
+            (trim and max(abs(a - b) for a, b in zip(own.trim, trim)) > 1e-9):
+        findings.fail(f"{label}: drawn as {drawing_text(drawing)}, own drawing of {number_text(units)} units "
+                      f"gives {own_text}")
+
+
+def drawing_text(drawing):
+    text = f"{drawing.whole} whole"
+    if drawing.trim:
+        text += f" and a {drawing.trim[0]:.3f} x {drawing.trim[1]:.3f} um trimmed unit"
+    if drawing.kind:
+        text += f", rounding {drawing.kind}"
+    return text
+
+
+def multipliers_text(multipliers):
+    return " and ".join(f"group {group} at m = {m}" for group, m in multipliers.items())
+
+
+def rule_3_text(noise):
+    low = [f"{output} at {figures['dynamic_range_db']:.3f} dB" for output, figures in noise.items()
+           if figures["dynamic_range_db"] < QUANTISE_RULES["dynamic_range_db"]]
+    return f"rule 3 ({', '.join(low)})" if low else None
+
+
+def rules_broken(kind, normalised, multipliers, group, basis, grid):
+    """Rules 1 and 2 of one group that the section breaks with the given multipliers, and
+    rule 3 with a noise grid."""
+    names = present_groups(kind, normalised)[group]
+    broken = []
+    name, units = least_capacitor({name: multipliers[group] * normalised[name] for name in names})
+    if units < QUANTISE_RULES["least_units"] - UNIT_SLACK:
+        broken.append(f"rule 1 ({name} at {units:.4f} units)")
+    drawings = draw_section(kind, normalised, multipliers, basis.model, basis.unit_size)
+    fewest = fewest_whole_under_trim({name: drawings[name] for name in names})
+    if fewest and fewest[1] < QUANTISE_RULES["least_whole_with_trim"]:
+        broken.append(f"rule 2 ({fewest[0]} has {fewest[1]} whole units under a trimmed unit)")
+    if grid is not None:
+        farads = section_farads(normalised, drawings, basis.model, basis.unit_size, "typical")
+        low = rule_3_text(section_noise(kind, farads, grid))
+        if low:
+            broken.append(low)
+    return broken
+
+
+def least_for_noise(kind, normalised, multipliers, group, basis, grid):
+    """Least m of one group for the noise rule at each output, the other group held."""
+    least = {}
+    for m in range(1, multipliers[group] + 1):
+        trial = dict(multipliers, **{group: m})
+        drawings = draw_section(kind, normalised, trial, basis.model, basis.unit_size)
+        noise = section_noise(kind, section_farads(normalised, drawings, basis.model, basis.unit_size, "typical"), grid)
+        for output, figures in noise.items():
+            if output not in least and figures["dynamic_range_db"] >= QUANTISE_RULES["dynamic_range_db"]:
+                least[output] = m
+        if len(least) == len(noise):
+            break
+    return least
+
+
+def least_alone(kind, normalised, multipliers, group, basis, rule):
+    for m in range(1, LARGEST_MULTIPLIER + 1):
+        broken = rules_broken(kind, normalised, dict(multipliers, **{group: m}), group, basis, None)
+        if not any(text.startswith(rule) for text in broken):
+            return m
+    raise ValueError(f"no multiplier up to {LARGEST_MULTIPLIER} meets {rule} for group {group}")
+
+
+def check_groups(label, found, kind, normalised, multipliers, drawings, noise, basis, findings):
+    groups = present_groups(kind, normalised)
+    if sorted(found.keys()) != sorted(groups):
+        findings.fail(f"{label}: groups holds {', '.join(found.keys())}, the section has groups {', '.join(groups)}")
+        return
+    grid, scan = noise_grid(NOISE_INTERVALS), noise_grid(SCAN_INTERVALS)
+    for group, names in groups.items():
+        where = f"{label}, group {group}"
+        record = found[group]
+        m = multipliers[group]
+        if record["m"].integer() != m:
+            findings.fail(f"{where}: m is {record['m'].value}, multipliers.{group} is {m}")
+        listed = [item.text() for item in record["capacitors"].elements()]
+        if listed != names:
+            findings.fail(f"{where}: capacitors are {' '.join(listed)}, the non-zero ones are {' '.join(names)}")
+        units = sum(drawings[name].whole + (1 if drawings[name].trim else 0) for name in names)
+        if record["units"].integer() != units:
+            findings.fail(f"{where}: units is {record['units'].value}, its capacitors take {units}")
+
+        # rules at m
+        smallest = least_capacitor({name: m * normalised[name] for name in names})
+        if record["smallest"]["capacitor"].text() != smallest[0] or \
+                not agrees("normalised", record["smallest"]["units"].number(), smallest[1]):
+            findings.fail(f"{where}: smallest is {record['smallest']['capacitor'].value} at "
+                          f"{number_text(record['smallest']['units'].value)} units, own {smallest[0]} at "
+                          f"{number_text(smallest[1])}")
+        fewest = fewest_whole_under_trim({name: drawings[name] for name in names})
+        recorded = record["least_whole_with_trim"]
+        recorded = None if recorded.null else (recorded["capacitor"].text(), recorded["whole"].integer())
+        if recorded != fewest:
+            findings.fail(f"{where}: least_whole_with_trim is {trimmed_text(recorded)}, own {trimmed_text(fewest)}")
+        broken = rules_broken(kind, normalised, multipliers, group, basis, None)
+        for text in broken:
+            findings.fail(f"{label}: with group {group} at m = {m} the section breaks {text}")
+
+        # one below
+        if m > 1 and not broken:
+            lower = dict(multipliers, **{group: m - 1})
+            if not rules_broken(kind, normalised, lower, group, basis, grid):
+                held = [f"group {other} at m = {value}" for other, value in multipliers.items() if other != group]
+                findings.fail(f"{where}: m = {m} is not the least, m = {m - 1} meets rules 1, 2 and 3"
+                              + (f" with {held[0]}" if held else ""))
+
+        # least multipliers of each rule
+        least = record["least_m"]
+        own = {"smallest": least_alone(kind, normalised, multipliers, group, basis, "rule 1"),
+               "trimmed": least_alone(kind, normalised, multipliers, group, basis, "rule 2")}
+        by_output = least_for_noise(kind, normalised, multipliers, group, basis, scan)
+        own["noise"] = max(by_output.values()) if len(by_output) == len(noise) else None
+        for name, value in own.items():
+            if least[name].integer() != value:
+                findings.fail(f"{where}: least_m.{name} is {least[name].value}, own "
+                              f"{value if value else f'not reached by m = {m}'}")
+        recorded = {output: least["noise_by_output"][output].integer() for output in least["noise_by_output"].keys()}
+        if recorded != by_output:
+            findings.fail(f"{where}: least_m.noise_by_output is {recorded}, own {by_output}")
+        reasons = [reason for reason in ("smallest", "trimmed", "noise") if own[reason] == m]
+        listed = [item.text() for item in record["set_by"].elements()]
+        if listed != reasons:
+            findings.fail(f"{where}: set_by is {' '.join(listed) or 'empty'}, own {' '.join(reasons) or 'none'}")
+
+
+def trimmed_text(fewest):
+    return f"{fewest[0]} with {fewest[1]} whole units" if fewest else "none"
+
+
+def check_noise(label, found, kind, noise, findings):
+    if sorted(found.keys()) != sorted(noise):
+        findings.fail(f"{label}: noise is given at {', '.join(found.keys())}, the section has {', '.join(noise)}")
+        return {}
+    differences = {}
+    for output, figures in noise.items():
+        where = f"{label}, noise at {output}"
+        record = found[output]
+        rms = 1e6 * math.sqrt(figures["power"])
+        value = record["rms_uv"].number()
+        if value <= 0:
+            findings.fail(f"{where}: rms_uv is {number_text(value)}")
+            continue
+        rms_db = 20.0 * math.log10(value / rms)
+        range_db = record["dynamic_range_db"].number() - figures["dynamic_range_db"]
+        differences[output] = (rms_db, range_db)
+        if not agrees("noise", rms_db, 0.0):
+            findings.fail(f"{where}: rms_uv is {number_text(value)}, own {number_text(rms)}, "
+                          f"{rms_db:+.4f} dB apart, not within {tolerance_text('noise')} dB")
+        if not agrees("noise", range_db, 0.0):
+            findings.fail(f"{where}: dynamic_range_db is {number_text(record['dynamic_range_db'].value)}, own "
+                          f"{number_text(figures['dynamic_range_db'])}, {range_db:+.4f} dB apart, "
+                          f"not within {tolerance_text('noise')} dB")
+        shares = record["shares_uv"]
+        if sorted(shares.keys()) != sorted(figures["shares"]):
+            findings.fail(f"{where}: shares_uv names {', '.join(shares.keys())}, the switched capacitors are "
+                          f"{', '.join(figures['shares'])}")
+            continue
+        for name, power in figures["shares"].items():
+            share = shares[name].number()
+            own = 1e6 * math.sqrt(power)
+            if share <= 0 or not agrees("noise", 20.0 * math.log10(share / own), 0.0):
+                findings.fail(f"{where}: shares_uv.{name} is {number_text(share)}, own {number_text(own)}, "
+                              f"not within {tolerance_text('noise')} dB")
+    return differences
+
+
+def shift_of(design, value):
+    if design == 0:
+        return value - design, None
+    return value - design, 100.0 * (value / design - 1.0)
+
+
+def check_figure(where, record, name, value, design, findings):
+    tolerance = "quality" if name == "pole_q" else "frequency"
+    found = record["value"].number()
+    if not agrees(tolerance, found, value):
+        findings.fail(f"{where}.value is {relative_text(found, value)}, not within {tolerance_text(tolerance)}")
+    shift_abs, shift_pct = shift_of(design, value)
+    scale = abs(design) if name == "pole_q" else 1.0
+    found_abs = record["shift_abs"].number()
+    if abs(found_abs - shift_abs) > TOLERANCES[tolerance][1] * scale:
+        findings.fail(f"{where}.shift_abs is {relative_text(found_abs, shift_abs)}, not within "
+                      f"{tolerance_text(tolerance)}")
+    pct = record["shift_pct"]
+    if shift_pct is None:
+        if not pct.null:
+            findings.fail(f"{where}.shift_pct is {number_text(pct.number())}, null is expected for a design value of 0")
+    elif pct.null:
+        findings.fail(f"{where}.shift_pct is null, own {number_text(shift_pct)} %")
+    elif not agrees("shift", pct.number(), shift_pct):
+        findings.fail(f"{where}.shift_pct is {relative_text(pct.number(), shift_pct)} %, not within "
+                      f"{tolerance_text('shift')} %")
+
+
+def check_response(label, found, kind, normalised, multipliers, farads, findings):
+    design = section_roots(kind, normalised)
+    record = found["design"]
+    if sorted(record.keys()) != sorted(design):
+        findings.fail(f"{label}: response.design holds {', '.join(record.keys())}, not {', '.join(design)}")
+        return
+    for name, value in design.items():
+        tolerance = "quality" if name == "pole_q" else "frequency"
+        if not agrees(tolerance, record[name].number(), value):
+            findings.fail(f"{label}: response.design.{name} is {relative_text(record[name].value, value)}, "
+                          f"not within {tolerance_text(tolerance)}")
+    rounded = section_roots(kind, rounded_units(kind, normalised, multipliers))
+    for family, figures_of in (("drawn", lambda corner: section_roots(kind, farads[corner])),
+                               ("rounded", lambda corner: rounded)):
+        for corner in CAP_CORNERS:
+            figures = figures_of(corner)
+            block = found[family][corner]
+            if sorted(block.keys()) != sorted(figures):
+                findings.fail(f"{label}: response.{family}.{corner} holds {', '.join(block.keys())}")
+                continue
+            for name, value in figures.items():
+                check_figure(f"{label}: response.{family}.{corner}.{name}", block[name], name, value,
+                             design[name], findings)
+
+
+def check_targets(label, found, kind, farads, basis, findings):
+    units = {name: value / basis.unit_farads["typical"] for name, value in farads.items()}
+    numerators, denominator = section_transfer(kind, units)
+    if sorted(found.keys()) != sorted(OUTPUTS[kind]):
+        findings.fail(f"{label}: targets are given at {', '.join(found.keys())}, not {', '.join(OUTPUTS[kind])}")
+        return
+    for output in OUTPUTS[kind]:
+        own = response_peak([numerators[output]], [denominator])
+        value = found[output].number()
+        if not agrees("target", value, own):
+            findings.fail(f"{label}: targets.{output} is {relative_text(value, own)}, the peak of the drawn section, "
+                          f"not within {tolerance_text('target')}")
+
+
+def check_sections(pairs, basis, findings):
+    """Each (label, found, sizing section); returns the noise differences by label."""
+    differences = {}
+    for label, found, sizing_section in pairs:
+        try:
+            differences[label] = check_quantised_section(label, found, sizing_section, basis, findings,
+                                                         noise_grid(NOISE_INTERVALS))
+        except InputError as error:
+            findings.problems.append(str(error))
+    return differences
+
+
+def largest_difference(differences):
+    """Label, output and figures of the largest noise difference in dB; the first of equal ones."""
+    best = None
+    for label, outputs in differences.items():
+        for output, figures in outputs.items():
+            size = max(abs(value) for value in figures)
+            if best is None or size > best[0]:
+                best = (size, label, output, figures)
+    return best
+
+
+def difference_text(differences):
+    largest = largest_difference(differences)
+    if largest is None:
+        return "no noise figure compared"
+    _, label, output, (rms_db, range_db) = largest
+    return f"kT/C within {max(abs(rms_db), abs(range_db)):.2e} dB of own, largest at {label} {output}"
+
+
+def check_quantised_file(path, description, sizing, kit, unit_row):
+    findings = Findings()
+    top = load_input(path, "quantised result")
+    if top["generator"].text() != "sizing/quantise":
+        findings.fail(f"generator is {top['generator'].value}, not sizing/quantise")
+    basis = check_basis(top, description, kit, unit_row, findings)
+    pairs = []
+    for form in FORMS:
+        block = top["forms"][form]
+        best = sizing["forms"][form]["best"]
+        sequence = sequence_text(assignment_sequence(best))
+        if block["assignment"].text() != sequence:
+            findings.fail(f"forms.{form}.assignment is {block['assignment'].value}, the sizing result's best is {sequence}")
+        sections = block["sections"].elements()
+        if len(sections) != len(best["sections"]):
+            findings.fail(f"forms.{form}.sections holds {len(sections)} sections, the best assignment "
+                          f"{len(best['sections'])}")
+            continue
+        pairs.extend((f"form {form}, {section_key(own)}", found, own) for found, own in zip(sections, best["sections"]))
+        units = sum(found["area"]["units"].number() for found in sections)
+        if block["units"].number() != units:
+            findings.fail(f"forms.{form}.units is {number_text(block['units'].value)}, its sections take "
+                          f"{number_text(units)}")
+        generic = top["generic"][form]
+        own = sizing["forms"][form]["generic"]
+        if generic["assignment"].text() != own["assignment"] or \
+                not agrees("echo", generic["total"].number(), own["total"]) or \
+                not agrees("echo", generic["ratio_to_minimum"].number(), own["ratio_to_minimum"]):
+            findings.fail(f"generic.{form} is not the sizing result's forms.{form}.generic")
+    differences = check_sections(pairs, basis, findings)
+    return findings, f"{len(pairs)} sections, {difference_text(differences)}"
+
+
+def check_table_file(path, description, sizing, kit, unit_row):
+    findings = Findings()
+    top = load_input(path, "section table")
+    if not top["generator"].text().startswith("sizing/quantise"):
+        findings.fail(f"generator is {top['generator'].value}, not sizing/quantise")
+    form = top["form"].text()
+    if form not in FORMS:
+        top["form"].refuse("is neither A nor B")
+    basis = check_basis(top, description, kit, unit_row, findings)
+    found = top["section"]
+    pair = (found["zero"].text(), found["pole"].text())
+    own = next((section for section in sizing["forms"][form]["best"]["sections"]
+                if (section["zero"], section["pole"]) == pair), None)
+    if own is None:
+        findings.fail(f"section {pair[0]}/{pair[1]} is not in the sizing result's best assignment of form {form}")
+        return findings, "no section"
+    label = f"form {form}, {section_key(own)}"
+    differences = check_sections([(label, found, own)], basis, findings)
+    figures = "; ".join(f"{output} rms {rms_db:+.2e} dB, dynamic range {range_db:+.2e} dB"
+                        for output, (rms_db, range_db) in differences.get(label, {}).items())
+    return findings, f"{label}, kT/C against own: {figures or 'not compared'}"
+
+
+# command line
+
+def parse_arguments(arguments):
+    parser = argparse.ArgumentParser(prog="check_sizing.py", description="Checks a sizing result, its quantised "
+                                     "results and section tables against the checker's own figures.")
+    parser.add_argument("description", metavar="FILTER")
+    parser.add_argument("result", metavar="SIZING_JSON")
+    parser.add_argument("--quantised", metavar="QUANT_JSON", action="append", default=[])
+    parser.add_argument("--table", metavar="TABLE_JSON", action="append", default=[])
+    parser.add_argument("--library", metavar="CELL_TABLE", default=str(CELL_TABLE))
+    return parser.parse_args(arguments)
+
+
+def run(label, work):
+    """Exit code of one piece of work and the lines it prints."""
+    try:
+        return work()
     except InputError as error:
-        print(f"check-sizing: {name}: {error}")
-        return 2
+        return 2, [f"{label}{error}"]
     except CheckFailure as error:
-        print(f"check-sizing: {name}: {error}")
-        return 1
+        return 1, [f"{label}{error}"]
     except Exception as error:
-        print(f"check-sizing: {name}: checker error, {type(error).__name__}: {error}")
-        return 3
-    print(f"check-sizing: {name}: pass ({summary})")
-    return 0
+        return 3, [f"{label}checker error, {type(error).__name__}: {error}"]
+
+
+def main(argv):
+    try:
+        options = parse_arguments(argv[1:])
+    except SystemExit as error:
+        return error.code
+    name = os.path.splitext(os.path.basename(options.description))[0]
+    prefix = f"check-sizing: {name}: "
+    try:
+        description = parse_description(options.description)
+    except InputError as error:
+        print(f"{prefix}{error}")
+        return 2
+
+    state = {}
+
+    def sizing_work():
+        raw = load_result(options.result)
+        state["raw"] = raw
+        summary = check(description, raw)
+        return 0, [f"{prefix}pass ({summary})"]
+
+    def in_result(message):
+        return message if options.result in message else f"{options.result}: {message}"
+
+    code, lines = run(prefix, sizing_work)
+    if code:
+        lines = [prefix + in_result(line[len(prefix):]) for line in lines]
+    codes = [code]
+    print("\n".join(lines))
+
+    extra = [(path, check_quantised_file) for path in options.quantised] + \
+            [(path, check_table_file) for path in options.table]
+    if not extra:
+        return code
+
+    def basis_work():
+        if "raw" not in state:
+            raise InputError(f"the sizing result {options.result} cannot be read, so nothing can be held against it")
+        state["sizing"] = read_result(state["raw"])
+        state["kit"] = read_kit_model(os.environ.get("PDK_ROOT", ""))
+        state["unit"] = read_unit_row(options.library)
+        return 0, []
+
+    basis_code, basis_lines = run("", basis_work)
+    for path, checker in extra:
+        label = f"{prefix}{path}: "
+        if basis_code:
+            codes.append(basis_code)
+            print("\n".join(label + line for line in basis_lines))
+            continue
+
+        def file_work():
+            findings, summary = checker(path, description, state["sizing"], state["kit"], state["unit"])
+            lines = findings.messages + findings.problems
+            if findings.problems:
+                return 2, lines
+            if findings.messages:
+                return 1, lines
+            return 0, [f"pass ({summary})"]
+
+        code, lines = run("", file_work)
+        codes.append(code)
+        print("\n".join(label + line.removeprefix(f"{path}: ") for line in lines))
+    return max(codes)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -142,14 +143,19 @@ def run_checker(description, result):
 
 
 @pytest.fixture(scope="session")
-def tool_result(tmp_path_factory):
+def sizing_path(tmp_path_factory):
     directory = tmp_path_factory.mktemp("sizing")
     process = subprocess.run(["tclsh", "sizing/size", "tests/cases/lpf5.filter", str(directory)],
                              cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert process.returncode == 0, f"sizing/size failed:\n{process.stdout}\n{process.stderr}"
     path = directory / "lpf5.json"
     assert path.is_file(), f"sizing/size wrote no {path}"
-    return json.loads(path.read_text())
+    return path
+
+
+@pytest.fixture(scope="session")
+def tool_result(sizing_path):
+    return json.loads(sizing_path.read_text())
 
 
 @pytest.fixture
@@ -297,3 +303,395 @@ def test_listed_assignment_dropped(planted):
 def test_listed_assignment_refused():
     with pytest.raises(check_sizing.InputError, match="every zero and pole once"):
         check_sizing.listed_sequence(check_sizing.parse_description(str(LPF5)), ["N2/D2", "N1/D1"], "here")
+
+
+# generic baseline
+
+def test_generic_total_changed(planted):
+    def change(result):
+        result["forms"]["A"]["generic"]["total"] *= 1.0 + 2e-6
+    code, output = planted(change)
+    assert code == 1 and "form A: generic.total is" in output, output
+
+
+def test_generic_assignment_changed(planted):
+    def change(result):
+        generic = result["forms"]["B"]["generic"]
+        generic["assignment"] = " ".join(reversed(generic["assignment"].split()))
+    code, output = planted(change)
+    assert code == 1 and "form B: generic.assignment is" in output, output
+
+
+def generic_case(tmp_path, zeros):
+    lines = ["fs 1e6"] + [f"zero {name} {angle}" for name, angle in zeros] + \
+            ["zero N9 180.0", "pole D1 0.95 40.0", "pole D2 0.90 20.0", "pole D9 0.92 0.0", "first N9 D9"]
+    path = tmp_path / "generic.filter"
+    path.write_text("\n".join(lines) + "\n")
+    return check_sizing.parse_description(str(path))
+
+
+@pytest.mark.parametrize("zeros", ((("N1", 45.0), ("N2", 90.0)), (("N2", 90.0), ("N1", 45.0))))
+def test_generic_takes_nearest_zero_and_orders_by_radius(tmp_path, zeros):
+    description = generic_case(tmp_path, zeros)
+    assert check_sizing.generic_sequence(description) == (("N2", "D2"), ("N9", "D9"), ("N1", "D1"))
+
+
+# quantised results
+
+@pytest.fixture(scope="session")
+def quantised(sizing_path):
+    """The quantised lpf5 and the table of the last biquad of its form A."""
+    directory = sizing_path.parent
+    result = json.loads(sizing_path.read_text())
+    last = [section for section in result["forms"]["A"]["best"]["sections"] if section["kind"] == "biquad"][-1]
+    wanted = f"A:{last['zero']}/{last['pole']}"
+    table = directory / "table.json"
+    for command in (["sizing/quantise", str(sizing_path), str(directory)],
+                    ["sizing/quantise", "--section", wanted, str(sizing_path), str(table)]):
+        process = subprocess.run(["tclsh"] + command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+        assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
+    return {"result": directory / "lpf5.quantised.json", "table": table, "section": last}
+
+
+@pytest.fixture(scope="session")
+def held(tool_result):
+    description = check_sizing.parse_description(str(LPF5))
+    return (description, check_sizing.read_result(tool_result),
+            check_sizing.read_kit_model(os.environ.get("PDK_ROOT", "")),
+            check_sizing.read_unit_row(check_sizing.CELL_TABLE))
+
+
+@pytest.fixture
+def planted_table(quantised, held, tmp_path):
+    def check(change):
+        table = json.loads(quantised["table"].read_text())
+        change(table["section"])
+        path = tmp_path / "table.json"
+        path.write_text(json.dumps(table))
+        findings, _ = check_sizing.check_table_file(str(path), *held)
+        return "\n".join(findings.messages + findings.problems)
+    return check
+
+
+def label_of(quantised):
+    section = quantised["section"]
+    return f"form A, section {section['position']} ({section['zero']}/{section['pole']})"
+
+
+def trimmed_capacitor(section):
+    return next(name for name, item in section["capacitors"].items() if item["trim"])
+
+
+def test_quantised_results_pass(sizing_path, quantised):
+    process = subprocess.run([sys.executable, str(CHECKER), str(LPF5), str(sizing_path),
+                              "--quantised", str(quantised["result"]), "--table", str(quantised["table"])],
+                             capture_output=True, text=True, timeout=120)
+    output = process.stdout + process.stderr
+    assert process.returncode == 0, output
+    assert f"{quantised['result']}: pass (6 sections, kT/C within" in output
+    assert f"{quantised['table']}: pass ({label_of(quantised)}" in output
+
+
+def test_table_passes_unchanged(planted_table):
+    assert planted_table(lambda section: None) == ""
+
+
+def test_whole_unit_added(planted_table, quantised):
+    name = trimmed_capacitor(json.loads(quantised["table"].read_text())["section"])
+
+    def change(section):
+        section["capacitors"][name]["whole"] += 1
+    output = planted_table(change)
+    assert f"{label_of(quantised)}, {name}: drawn.typical.ff is" in output
+    assert f"{label_of(quantised)}, {name}: drawn as" in output
+
+
+def test_trim_off_grid(planted_table, quantised):
+    name = trimmed_capacitor(json.loads(quantised["table"].read_text())["section"])
+
+    def change(section):
+        section["capacitors"][name]["trim"]["w_um"] += 0.002
+    output = planted_table(change)
+    assert f"{name}: trim.w_um" in output and "is off the 0.005 um grid" in output
+
+
+def test_trim_under_least_side(planted_table, quantised):
+    name = trimmed_capacitor(json.loads(quantised["table"].read_text())["section"])
+
+    def change(section):
+        section["capacitors"][name]["trim"]["l_um"] = 0.995
+    assert "trim.l_um 0.995 is under the least side 1.0 um" in planted_table(change)
+
+
+@pytest.mark.parametrize("figure", ("dynamic_range_db", "rms_uv"))
+@pytest.mark.parametrize("step_db, fails", ((0.2, True), (-0.2, True), (0.05, False), (-0.05, False)))
+def test_noise_figure_moved(planted_table, figure, step_db, fails):
+    def change(section):
+        record = section["noise"]["v1"]
+        if figure == "rms_uv":
+            record[figure] *= 10.0 ** (step_db / 20.0)
+        else:
+            record[figure] += step_db
+    output = planted_table(change)
+    if fails:
+        assert f"noise at v1: {figure} is" in output and "not within 0.1 dB" in output
+    else:
+        assert output == ""
+
+
+def test_pole_shift_changed(planted_table, quantised):
+    def change(section):
+        section["response"]["drawn"]["high"]["pole_f"]["shift_pct"] += 2e-6
+    output = planted_table(change)
+    assert f"{label_of(quantised)}: response.drawn.high.pole_f.shift_pct is" in output
+
+
+def test_rounded_response_changed(planted_table):
+    def change(section):
+        section["response"]["rounded"]["low"]["pole_q"]["value"] *= 1.0 + 2e-6
+    assert "response.rounded.low.pole_q.value is" in planted_table(change)
+
+
+def test_target_changed(planted_table):
+    def change(section):
+        section["targets"]["v1"] *= 1.0 + 2e-6
+    assert "targets.v1 is" in planted_table(change)
+
+
+def redraw(section, normalised, group, m, kit, unit_size):
+    """The section with one group's multiplier set to m, its capacitors and noise drawn
+    again with the checker's own code, as the tool would write them."""
+    multipliers = {key: int(value) for key, value in section["multipliers"].items()}
+    multipliers[group] = m
+    section["multipliers"][group] = m
+    section["groups"][group]["m"] = m
+    kind = section["kind"]
+    drawings = check_sizing.draw_section(kind, normalised, multipliers, kit, unit_size)
+    unit = {corner: kit.capacitance(corner, *unit_size) for corner in check_sizing.CAP_CORNERS}
+    for name, drawing in drawings.items():
+        item = section["capacitors"][name]
+        item["units"] = multipliers[check_sizing.group_of(kind, name)] * normalised[name]
+        item["whole"] = drawing.whole
+        item["trim"] = None
+        if drawing.trim:
+            item["trim"] = {"w_um": drawing.trim[0], "l_um": drawing.trim[1],
+                            "units": kit.capacitance("typical", *drawing.trim) / unit["typical"]}
+        drawn = {corner: check_sizing.drawn_farads(drawing, kit, unit_size, corner) for corner in unit}
+        item["drawn"] = {corner: {"ff": 1e15 * drawn[corner], "units": drawn[corner] / unit[corner]}
+                         for corner in unit}
+        item["rounding"] = None
+        if drawing.kind:
+            item["rounding"] = {"kind": drawing.kind, "fraction": drawing.fraction,
+                                "error_units": drawn["typical"] / unit["typical"] - item["units"]}
+    farads = check_sizing.section_farads(normalised, drawings, kit, unit_size, "typical")
+    noise = check_sizing.section_noise(kind, farads, check_sizing.noise_grid(check_sizing.NOISE_INTERVALS))
+    for output, figures in noise.items():
+        section["noise"][output] = {"rms_uv": 1e6 * math.sqrt(figures["power"]),
+                                    "dynamic_range_db": figures["dynamic_range_db"],
+                                    "shares_uv": {name: 1e6 * math.sqrt(power)
+                                                  for name, power in figures["shares"].items()}}
+
+
+@pytest.mark.parametrize("group", ("1", "2"))
+def test_multiplier_lowered_breaks_a_rule(planted_table, quantised, held, group):
+    table = json.loads(quantised["table"].read_text())
+    m = table["section"]["multipliers"][group]
+    output = planted_table(lambda section: redraw(section, quantised["section"]["capacitors"], group, m - 1,
+                                                  held[2], held[3]))
+    assert any(line.startswith(f"{label_of(quantised)}: with ") and f"group {group} at m = {m - 1}" in line
+               and "the section breaks rule" in line for line in output.splitlines()), output
+
+
+def test_multiplier_raised_is_not_least(planted_table, quantised, held):
+    table = json.loads(quantised["table"].read_text())
+    m = table["section"]["multipliers"]["1"]
+    output = planted_table(lambda section: redraw(section, quantised["section"]["capacitors"], "1", m + 1,
+                                                  held[2], held[3]))
+    assert f"group 1: m = {m + 1} is not the least, m = {m} meets rules 1, 2 and 3" in output, output
+
+
+def test_every_quantised_failure_reported(quantised, held, tmp_path):
+    result = json.loads(quantised["result"].read_text())
+    labels = []
+    for form in ("A", "B"):
+        section = result["forms"][form]["sections"][-1]
+        name = next(iter(section["capacitors"]))
+        section["capacitors"][name]["drawn"]["low"]["ff"] *= 1.0 + 2e-9
+        labels.append(f"form {form}, section {section['position']} ({section['zero']}/{section['pole']}), "
+                      f"{name}: drawn.low.ff is")
+    path = tmp_path / "lpf5.quantised.json"
+    path.write_text(json.dumps(result))
+    findings, _ = check_sizing.check_quantised_file(str(path), *held)
+    assert len(findings.messages) == 2 and not findings.problems, findings.messages
+    for label, message in zip(labels, findings.messages):
+        assert message.startswith(label) and "not within 1e-9 relative" in message
+
+
+def run_quantised(sizing_path, argument, path, env=None):
+    process = subprocess.run([sys.executable, str(CHECKER), str(LPF5), str(sizing_path), argument, str(path)],
+                             capture_output=True, text=True, timeout=120, env=env)
+    return process.returncode, process.stdout + process.stderr
+
+
+def test_missing_field(sizing_path, quantised, tmp_path):
+    table = json.loads(quantised["table"].read_text())
+    name = next(iter(table["section"]["capacitors"]))
+    del table["section"]["capacitors"][name]["drawn"]["high"]
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps(table))
+    code, output = run_quantised(sizing_path, "--table", path)
+    assert code == 2 and f"{path}: section.capacitors.{name}.drawn.high is missing" in output, output
+
+
+def test_nan_in_quantised(sizing_path, quantised, tmp_path):
+    result = json.loads(quantised["result"].read_text())
+    result["forms"]["A"]["sections"][0]["noise"]["vout"]["rms_uv"] = math.nan
+    path = tmp_path / "lpf5.quantised.json"
+    path.write_text(json.dumps(result))
+    code, output = run_quantised(sizing_path, "--quantised", path)
+    assert code == 2 and "NaN at forms.A.sections[0].noise.vout.rms_uv" in output and str(path) in output, output
+    assert f"{path}: pass" not in output
+
+
+def test_garbled_table(sizing_path, quantised, tmp_path):
+    path = tmp_path / "table.json"
+    text = quantised["table"].read_text()
+    path.write_text(text[: len(text) // 3])
+    code, output = run_quantised(sizing_path, "--table", path)
+    assert code == 2 and f"the section table {path} is not valid JSON" in output, output
+
+
+def test_absent_quantised_file(sizing_path, tmp_path):
+    code, output = run_quantised(sizing_path, "--quantised", tmp_path / "absent.json")
+    assert code == 2 and "cannot read the quantised result" in output, output
+
+
+def test_missing_pdk_root(sizing_path, quantised):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    code, output = run_quantised(sizing_path, "--table", quantised["table"], env)
+    assert code == 2 and "PDK_ROOT is not set" in output and str(quantised["table"]) in output, output
+    assert "pass" in output.splitlines()[0] and "table.json: pass" not in output
+
+
+# kit model
+
+KIT_FILES = ("sky130.lib.spice", "continuous/models_capacitors.spice", "continuous/models_global.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/parameters_cap_high.spice",
+             "continuous/parameters_cap_low.spice")
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    source = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.tech" / "combined"
+    target = tmp_path / "sky130A" / "libs.tech" / "combined"
+    for name in KIT_FILES:
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        (target / name).write_text((source / name).read_text())
+    return tmp_path, target
+
+
+def test_kit_copy_reads_as_the_kit(kit_copy):
+    own = check_sizing.read_kit_model(str(kit_copy[0]))
+    kit = check_sizing.read_kit_model(os.environ["PDK_ROOT"])
+    assert own.coefficients == kit.coefficients and own.parameters == kit.parameters
+    # plate of the smallest trimmed unit, Ca (1 + dw)^2 at the typical corner
+    assert own.capacitance("typical", 1.0, 1.0) == pytest.approx(2e-15 * 1.15 ** 2, rel=1e-12)
+
+
+def test_kit_parameter_missing(kit_copy):
+    path = kit_copy[1] / "continuous" / "parameters_cap_high.spice"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "sw_cap_mim_dw" not in line))
+    with pytest.raises(check_sizing.InputError, match="parameters_cap_high.spice does not define sw_cap_mim_dw"):
+        check_sizing.read_kit_model(str(kit_copy[0]))
+
+
+def test_kit_file_missing(kit_copy):
+    (kit_copy[1] / "continuous" / "models_capacitors.spice").unlink()
+    with pytest.raises(check_sizing.InputError, match="models_capacitors.spice cannot be read"):
+        check_sizing.read_kit_model(str(kit_copy[0]))
+
+
+def test_kit_value_changed(kit_copy, quantised, held, tmp_path):
+    path = kit_copy[1] / "continuous" / "parameters_cap_nom.spice"
+    path.write_text(path.read_text().replace("sw_cap_mim_ca = {2e-15+", "sw_cap_mim_ca = {2.01e-15+"))
+    kit = check_sizing.read_kit_model(str(kit_copy[0]))
+    findings, _ = check_sizing.check_table_file(str(quantised["table"]), held[0], held[1], kit, held[3])
+    output = "\n".join(findings.messages)
+    assert "model.corners.typical.ca_f_per_um2 is 2e-15, own 2.01e-15 from the kit" in output, output
+    assert "unit.typical_ff is" in output
+
+
+@pytest.mark.parametrize("text, value", (("0.0455u", 0.0455e-6), ("2e-15", 2e-15), ("1.5meg", 1.5e6),
+                                         ("3m", 3e-3), ("4.7e-03", 4.7e-3)))
+def test_spice_numbers(text, value):
+    assert check_sizing.SpiceScope({}, "here").evaluate(text) == pytest.approx(value, rel=1e-15)
+
+
+def test_spice_scope_follows_names():
+    scope = check_sizing.SpiceScope({"a": "2u*b+agauss(0,1,1)*switch", "b": "sqrt(9)", "switch": "0"}, "here")
+    assert scope.value("A") == pytest.approx(6e-6, rel=1e-15)
+    with pytest.raises(check_sizing.InputError, match="c is not defined in here"):
+        check_sizing.SpiceScope({"a": "c"}, "here").value("a")
+
+
+# own pickers and methods
+
+@pytest.mark.parametrize("units, name", (({"C10": 4.5, "C11": 4.0}, "C11"), ({"C10": 4.0, "C11": 4.5}, "C10")))
+def test_least_capacitor(units, name):
+    assert check_sizing.least_capacitor(units) == (name, 4.0)
+
+
+@pytest.mark.parametrize("wholes, name", (((5, 3), "C22"), ((3, 5), "C21")))
+def test_fewest_whole_under_trim(wholes, name):
+    drawings = {"C20": check_sizing.Drawing(2, None, None, 0.0),
+                "C21": check_sizing.Drawing(wholes[0], (2.0, 2.0), None, 0.1),
+                "C22": check_sizing.Drawing(wholes[1], (2.0, 2.0), None, 0.1)}
+    assert check_sizing.fewest_whole_under_trim(drawings) == (name, 3)
+
+
+@pytest.mark.parametrize("first, second", ((0.02, -0.03), (-0.03, 0.02)))
+def test_largest_noise_difference(first, second):
+    largest = check_sizing.largest_difference({"one": {"v1": (first, 0.0)}, "two": {"vout": (0.0, second)}})
+    assert largest[0] == 0.03 and largest[1] == ("one" if abs(first) > abs(second) else "two")
+
+
+@pytest.mark.parametrize("lead", (1.0, -1.0))
+def test_first_real_root(lead):
+    # (z - 0.5)(z - 0.8) times lead: the tool reports (-a1 + sqrt(d)) / (2 a0)
+    root = check_sizing.first_root([lead, -1.3 * lead, 0.4 * lead])
+    assert root == pytest.approx(0.8 if lead > 0 else 0.5, abs=1e-14)
+
+
+def test_first_complex_root_is_upper():
+    root = check_sizing.first_root([1.0, -2 * 0.9 * math.cos(0.5), 0.81])
+    assert root.imag > 0 and root == pytest.approx(0.9 * complex(math.cos(0.5), math.sin(0.5)), abs=1e-14)
+
+
+def test_noise_integral_of_one_pole():
+    # a unit charge into C0 with C4 = 0 and C5 = C0 (1 - p) gives vo = (1/C0) / (1 - p z^-1)
+    capacitors = {"C0": 1.0, "C4": 0.0, "C5": 1.0 - 0.99, "C1": 1.0, "C2": 0.0, "C3": 0.0}
+    grid = check_sizing.noise_grid(check_sizing.NOISE_INTERVALS)
+    transfer = check_sizing.charge_transfers("first_order", capacitors, grid.delay)[(0, "vout")]
+    fine, coarse = grid.mean_square(transfer)
+    assert fine == pytest.approx(1.0 / (1.0 - 0.99 ** 2), rel=1e-12) and coarse == pytest.approx(fine, rel=1e-12)
+
+
+def test_biquad_noise_matches_time_steps():
+    capacitors = check_sizing.unscaled_biquad("A", check_sizing.Zero("N1", 70.0), check_sizing.Pole("D1", 0.9, 30.0))
+    c = capacitors
+    grid = check_sizing.noise_grid(check_sizing.NOISE_INTERVALS)
+    transfers = check_sizing.charge_transfers("biquad", capacitors, grid.delay)
+    for source in (0, 1):
+        v1 = vout = 0.0
+        sums = {"v1": 0.0, "vout": 0.0}
+        for step in range(2000):
+            charge = [0.0, 0.0]
+            if step == 0:
+                charge[source] = 1.0
+            vout_next = (c["C20"] * vout + c["C22"] * v1 + charge[1]) / (c["C20"] + c["C21"])
+            v1 = v1 + (-(c["C11"] + c["C12"]) * vout_next + c["C12"] * vout + charge[0]) / c["C10"]
+            vout = vout_next
+            sums["v1"] += v1 * v1
+            sums["vout"] += vout * vout
+        for output, total in sums.items():
+            assert grid.mean_square(transfers[(source, output)])[0] == pytest.approx(total, rel=1e-9)

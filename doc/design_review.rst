@@ -200,7 +200,45 @@ section's gains from its own input as 61.23 to v1 and 23.38 to vout. DR-6
 used 31 and 19, which the tool reproduces for the paper's own assignment
 (31.05 and 18.94). For the same sampling capacitor the kT/C noise of C11 and
 C13 at vout is therefore 1.8 dB above the DR-6 estimate, and the quantisation
-must size group 1 from the tool's gains.
+sizes group 1 from the tool's gains.
+
+Quantisation
+------------
+
+``sizing/quantise`` (``doc/sizing.rst``) draws every charge group at an
+integer multiplier by the rules of DR-5 and DR-6, and ``tests/quantise.test``
+holds its noise sum to DR-6's own figures: 1.21 mV and 1.08 mV rms at vout from
+C11 and C13 of the paper's N2/D5 at 53 fF a normalised unit. One finding came
+from its first run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13 kT/C at v1 sets group 1 of N2/D5
+     - The noise rule holds 61 dB at every op-amp output. Op-amp 1's
+       virtual ground reaches v1 with 2.6 times the gain that it has to vout,
+       so v1 is 8.4 dB noisier. Group 1 of N2/D5 needs m = 197 for v1
+       where vout alone needs 22, and group 2 needs 6 where 4 would do. C10
+       becomes 10.45 pF and C11 and C13 18.35 pF each, 6.6 times what the
+       plan's m = 30 gives, and C20 14.2 pF. Op-amp 1 then settles at a feedback factor of
+       0.22 with C22 (3.7 pF) and its feedback network on its output, and
+       op-amp 2 charges C11 in one phase. The op-amp budget (36 uA and
+       48 uA typical) was set for the smaller capacitors.
+     - high
+     - Open. The committed table follows the rule as written. Holding the
+       rule at vout only would give m = 22 and 4 and still meet the
+       dynamic_range row, which is measured at vout. The choice is left
+       to the op-amp design, whose settling row must be met with the
+       table's capacitors either way.
+     - The quantisation report prints the least m for each output. The
+       op-amps' loop and settling benches read their networks from the
+       committed table.
 
 Second review
 -------------

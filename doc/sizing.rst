@@ -11,11 +11,11 @@ The tool is a Tcl package in ``sizing/`` with the command ``sizing/size DESCRIPT
    * - command
      - does
    * - ``make``
-     - sizes the 9th-order LPF(N) into ``build/sizing/lpf9n.json``, with the layouts
+     - everything of ``make sizing``, with the layouts
    * - ``make sizing``
-     - sizes the 9th-order LPF(N) and the 11th-order HPF(N)
+     - sizes the 9th-order LPF(N) and the 11th-order HPF(N), quantises every section of both and writes the N2/D5 form-A table
    * - ``make check-sizing``
-     - runs ``checker/check_sizing.py`` on both results
+     - runs ``checker/check_sizing.py`` on both results and their quantisation
    * - ``make test``
      - the tcltest suites (``tests/sizing.test`` among them) and the checker's pytest tests
 
@@ -292,6 +292,372 @@ The paper's own least-total assignments of Table 5 are listed in ``lpf9n.filter`
 
 The biquads agree within 2.6%. The largest differences are in N2/D5, whose dominant group is set by 1 - r^2 of D5, and the paper gives r = 0.989 to three digits only (0.9885 to 0.9895 moves 1 - r^2 by 4.5%). The first-order sections differ by 12% and 15% because the paper does not give its circuit, and their totals are never used as targets. In the paper's form-A assignment, N2/D5 has targets of 31.05 (v1) and 18.94 (vout), which are the gains that DR-6 of the design review used. The assignment built here has 61.23 and 23.38, so the kT/C sizing of group 1 must use these.
 
+Generic script
+~~~~~~~~~~~~~~
+
+For comparison the tool also sizes the assignment that a generic filter script makes. Each pole pair, nearest the unit circle first, takes the nearest zero pair left in the z plane, and the sections are ordered with the poles nearest the unit circle last, as the documentation of ``scipy.signal.zpk2sos`` describes its pairing. The first-order section takes its place by the radius of its pole. The report and the JSON (``forms.A.generic``) give its total and its ratio to the least total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter
+     - form
+     - generic assignment
+     - total
+     - times the least total
+   * - 9th-order LPF(N)
+     - A
+     - N1/D1 N2/D2 N3/D3 N4/D4 N5/D5
+     - 184.464
+     - 1.334
+   * - 9th-order LPF(N)
+     - B
+     - N1/D1 N2/D2 N3/D3 N4/D4 N5/D5
+     - 137.064
+     - 1.192
+   * - 11th-order HPF(N)
+     - A
+     - N1/D1 N2/D2 N3/D3 N4/D4 N5/D5 N6/D6
+     - 344.511
+     - 1.410
+   * - 11th-order HPF(N)
+     - B
+     - N1/D1 N2/D2 N3/D3 N4/D4 N5/D5 N6/D6
+     - 584.896
+     - 1.424
+
+The pairing and ordering of the paper save 16% to 30% of the capacitance against it.
+
+Quantisation
+------------
+
+``sizing/quantise SIZING_JSON OUTDIR`` turns every section of the least-total assignment of both forms into what the tiler draws, and writes ``NAME.quantised.json`` and ``NAME.quantised.report``. ``sizing/quantise --section A:N2/D5 SIZING_JSON TABLE`` writes the table of one section and prints its report. ``make sizing`` runs both for the two filters, and writes the N2/D5 form-A table to ``build/sizing/n2d5_form_a.json``. The committed copy, ``blocks/tables/n2d5_form_a.json``, is the table that the arrays and the section draw, and a ``[[rebuilt]]`` entry of ``signoff/tiles.toml`` holds it equal to a fresh build. Its generator field names the command that wrote it.
+
+Unit capacitor
+~~~~~~~~~~~~~~
+
+The unit is the ``mim_unit`` row of ``cells/library`` (5 x 5 um). Its capacitance comes from the PDK's continuous model of sky130_fd_pr__cap_mim_m3_1, which the sign-off's decks include: C = Ca (w + dw)(l + dw), with Ca as ``sw_cap_mim_ca`` and dw as ``sw_cap_mim_dw`` of ``parameters_cap_nom.spice``, ``parameters_cap_high.spice`` and ``parameters_cap_low.spice``. The tool reads them from PDK_ROOT and stops if the model's formula lines in ``models_capacitors.spice`` differ from the ones it follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cap corner
+     - Ca (fF/um2)
+     - dw (um)
+     - 5 x 5 um unit (fF)
+   * - typical (tt)
+     - 2.00
+     - 0.150
+     - 53.045
+   * - high (ss_cold)
+     - 2.23
+     - 0.245
+     - 61.347
+   * - low (ff_hot)
+     - 1.78
+     - 0.055
+     - 45.484
+
+``benches/mim_c.sp`` simulates a 5 um unit, a 2.305 um trimmed unit and a 1 um plate with the PDK's tt, hh and ll libraries, and ``tests/quantise.test`` holds the tool's figures to the simulated ones within 1e-5.
+
+Multipliers
+~~~~~~~~~~~
+
+Each charge group is drawn at m units per normalised unit. The multipliers of a section are the least integers that meet three rules:
+
+1. the smallest capacitor of the group has at least 4 units (m times its normalised value);
+2. every capacitor that carries a trimmed unit has at least 3 whole units;
+3. the kT/C noise of the section at every op-amp output leaves at least 61 dB between a 0.5 V peak sine and the noise integrated from 0 to fs/2, one dB above the dynamic_range row.
+
+The noise is computed from the charge equations of the section. Every switched capacitor puts a charge of variance kT C on the virtual ground of its op-amp twice a period, once when it samples and once when it is discharged, at 300.15 K. Those are C11 and C13 into op-amp 1 and C21 and C22 into op-amp 2 of a biquad, and C2 to C5 of the first-order section. The unswitched capacitors (C12, C14 and C23) and the integrating ones add none. The output variance is the sum over these capacitors of 2 kT C times the sum of the squared impulse response from that virtual ground to the output, which the tool takes from the steady-state covariance of the charge equations (a discrete Lyapunov equation), with the drawn capacitances at typical. For the paper's N2/D5 assignment at one 53 fF unit per normalised unit this gives 1.21 mV and 1.08 mV rms at vout from C11 and C13, as DR-6 of the design review found.
+
+The noise of each group falls as 1/m, so the rules fix a least m for one group only with the other held. The tool takes the pair with the least total capacitance. Neither multiplier can then be lowered alone, and ``tests/quantise.test`` holds that for a small filter. The report prints every rule's figure and the least m that each rule alone would give, with the noise rule given for each output.
+
+Trimmed units
+~~~~~~~~~~~~~
+
+A capacitor of v units is drawn as floor(v) whole units and one trimmed unit for the fraction. The trimmed unit is sized with the model's formula at typical, square where it can be, and otherwise one 0.005 um grid step longer than wide, to come nearest to the fraction. It is at least 1 um wide (capm.1), which is 0.0499 of a unit. A smaller fraction is drawn at 1 x 1 um, or dropped below half of that, and a fraction whose square rounds to the unit's own side is drawn as a whole unit. Each of these roundings is reported with its error in units.
+
+N2/D5 of the 9th-order form-A assignment
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``make sizing`` on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - group
+     - normalised
+     - wanted units
+     - whole units
+     - trimmed unit (um)
+     - drawn units at typical
+     - drawn at typical (pF)
+   * - C10
+     - 1
+     - 1.0000
+     - 197.000
+     - 197
+     - none
+     - 197.0000
+     - 10.4499
+   * - C11
+     - 1
+     - 1.7563
+     - 345.984
+     - 345
+     - 4.960 x 4.955
+     - 345.9836
+     - 18.3527
+   * - C13
+     - 1
+     - 1.7563
+     - 345.984
+     - 345
+     - 4.960 x 4.955
+     - 345.9836
+     - 18.3527
+   * - C20
+     - 2
+     - 44.7059
+     - 268.236
+     - 268
+     - 2.350 x 2.350
+     - 268.2356
+     - 14.2286
+   * - C21
+     - 2
+     - 1.0000
+     - 6.000
+     - 6
+     - none
+     - 6.0000
+     - 0.3183
+   * - C22
+     - 2
+     - 11.5882
+     - 69.529
+     - 69
+     - 3.595 x 3.600
+     - 69.5295
+     - 3.6882
+   * - C23
+     - 2
+     - 12.3916
+     - 74.350
+     - 74
+     - 2.895 x 2.895
+     - 74.3496
+     - 3.9439
+
+Group 1 is drawn at m = 197 and group 2 at m = 6, both set by the noise rule at v1. The plan expected about 30 and 4, from the noise at vout alone. The section's gain from op-amp 1's virtual ground is 2.6 times larger to v1 than to vout, as are its signal gains from the section input (61.23 and 23.38), so v1 is 8.4 dB noisier than vout for the same capacitors. At vout alone the noise rule needs m = 22 in group 1, near the plan's figure, and m = 1 in group 2. At m = 197 and 6 the section has 314.7 uV rms at v1 (61.01 dB) and 120.2 uV at vout (69.37 dB). C11 and C13 give 188 uV each at v1 and C22 gives 161 uV. Group 1 has 889 units (47.2 pF at typical) and group 2 420 units (22.2 pF), 1309 in all, where m = 22 and 4 would draw 380 units with 61.02 dB at vout and 52.66 dB at v1. DR-13 of ``doc/design_review.rst`` states what this does to the op-amps.
+
+The poles and zeros are recomputed from the drawn capacitances at each cap corner. Whole units follow the edge term dw while a trimmed unit of another size moves by a different fraction, so the ratios move with the corner. Plain rounding of every capacitor to whole units at the same multipliers is shown beside them. The shifts are in percent of the design figure, with frequencies as fractions of fs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - design
+     - typical (%)
+     - high (%)
+     - low (%)
+     - plain rounding (%)
+   * - pole frequency
+     - 0.108903
+     - +0.0001
+     - +0.0037
+     - -0.0038
+     - +0.3996
+   * - pole Q
+     - 30.931278
+     - +0.0001
+     - +0.0071
+     - -0.0072
+     - +0.3124
+   * - zero frequency
+     - 0.221389
+     - +0.0003
+     - -0.0006
+     - +0.0011
+     - +0.6940
+
+The largest shift of the pole frequency is 0.0038% (low cap corner), 532 times inside the +-2% of the peak_frequency row. Plain rounding would move it by 0.40%. The L-infinity targets from the drawn capacitances at typical are 61.2321 (v1) and 23.3796 (vout), and the table holds them for the section benches.
+
+Every section
+~~~~~~~~~~~~~
+
+The area is an estimate for planning only: each group as a near-square array with one ring of dummies, at a pitch of 6.6 um. The tiler sets the real pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter
+     - form
+     - section
+     - m (groups 1, 2)
+     - units
+     - arrays (1000 um2)
+   * - 9th-order LPF(N)
+     - A
+     - N4/D3
+     - 4, 4
+     - 65
+     - 5.3
+   * - 9th-order LPF(N)
+     - A
+     - N1/D1
+     - 4
+     - 31
+     - 2.8
+   * - 9th-order LPF(N)
+     - A
+     - N5/D2
+     - 4, 4
+     - 44
+     - 4.3
+   * - 9th-order LPF(N)
+     - A
+     - N2/D5
+     - 197, 6
+     - 1309
+     - 66.6
+   * - 9th-order LPF(N)
+     - A
+     - N3/D4
+     - 11, 4
+     - 151
+     - 9.9
+   * - 9th-order LPF(N)
+     - A
+     - all
+     -
+     - 1600
+     - 88.9
+   * - 9th-order LPF(N)
+     - B
+     - N5/D3
+     - 4, 4
+     - 49
+     - 4.6
+   * - 9th-order LPF(N)
+     - B
+     - N1/D1
+     - 4
+     - 33
+     - 2.8
+   * - 9th-order LPF(N)
+     - B
+     - N4/D2
+     - 4, 4
+     - 52
+     - 4.6
+   * - 9th-order LPF(N)
+     - B
+     - N2/D5
+     - 17, 65
+     - 1297
+     - 67.1
+   * - 9th-order LPF(N)
+     - B
+     - N3/D4
+     - 4, 7
+     - 111
+     - 8.1
+   * - 9th-order LPF(N)
+     - B
+     - all
+     -
+     - 1542
+     - 87.1
+   * - 11th-order HPF(N)
+     - A
+     - N5/D3
+     - 32, 21
+     - 398
+     - 23.0
+   * - 11th-order HPF(N)
+     - A
+     - N1/D1
+     - 4
+     - 49
+     - 3.5
+   * - 11th-order HPF(N)
+     - A
+     - N6/D2
+     - 39, 30
+     - 644
+     - 35.7
+   * - 11th-order HPF(N)
+     - A
+     - N4/D6
+     - 1600, 51
+     - 20907
+     - 949.0
+   * - 11th-order HPF(N)
+     - A
+     - N3/D5
+     - 266, 25
+     - 2247
+     - 111.6
+   * - 11th-order HPF(N)
+     - A
+     - N2/D4
+     - 13, 12
+     - 459
+     - 26.7
+   * - 11th-order HPF(N)
+     - A
+     - all
+     -
+     - 24704
+     - 1149.5
+   * - 11th-order HPF(N)
+     - B
+     - N6/D2
+     - 27, 20
+     - 605
+     - 33.1
+   * - 11th-order HPF(N)
+     - B
+     - N5/D3
+     - 22, 42
+     - 671
+     - 36.8
+   * - 11th-order HPF(N)
+     - B
+     - N2/D6
+     - 9, 212
+     - 3734
+     - 178.6
+   * - 11th-order HPF(N)
+     - B
+     - N4/D4
+     - 15, 65
+     - 873
+     - 46.3
+   * - 11th-order HPF(N)
+     - B
+     - N3/D5
+     - 6, 36
+     - 892
+     - 47.1
+   * - 11th-order HPF(N)
+     - B
+     - N1/D1
+     - 4
+     - 25
+     - 2.1
+   * - 11th-order HPF(N)
+     - B
+     - all
+     -
+     - 6800
+     - 344.1
+
+Every drawn pole frequency of both filters lies within 0.13% of design at every cap corner, where plain rounding moves it by up to 6.1%. The noise rule sets group 1 of every section with a pole Q above about 3, and v1 is the output that binds in most of them. The sections around D6 of the 11th-order HPF(N) (r = 0.990) need the largest arrays, up to 20907 units for N4/D6 in form A.
+
 Checker
 -------
 
@@ -305,7 +671,20 @@ Checker
 
 Its peaks come from a grid of 2^15 + 1 points and a zoom around every grid maximum to a bracket below 1e-10 rad. A pass prints one line that starts with ``check-sizing: NAME: pass`` and exits 0. A difference exits 1 with a line that names the form, the assignment, the section and the figure, for example ``form A, best, section 1 (N5/D2): peak of vout from the filter input is 3.554370921, not 1 within 1e-6``. A missing or garbled input exits 2 and an internal error 3.
 
-The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds with ``make sizing`` and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. On a copy with the patch applied, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
+``check_sizing.py DESCRIPTION RESULT --quantised QUANTISED --table TABLE`` also holds the quantisation, with its own code:
+
+1. every quantised section matches its section of the sizing result, and m times each normalised capacitor gives its wanted units;
+2. the unit's size is the ``mim_unit`` row of ``cells/library``, and the MIM model of the result equals the one that the checker evaluates from the PDK's own expressions for sky130_fd_pr__cap_mim_m3_1 in the tt, hh and ll libraries;
+3. every drawn capacitance, rebuilt from its whole units and trimmed unit at the three cap corners, equals the result's within 1e-9, with the trimmed unit on the 0.005 um grid, at least 1 um wide and under a whole unit, and any rounding as recorded;
+4. each group meets the three rules, and m - 1 fails one of them with the other group held, by the checker's own drawing of that section;
+5. the kT/C noise at every output, from transfers derived from the charge equations and |G|^2 integrated with the trapezoid rule on 2^20 intervals, agrees within 0.1 dB and meets 61 dB;
+6. the pole and zero figures from the drawn capacitances at each cap corner and from plain rounding, with np.roots, agree within 1e-6;
+7. the L-infinity targets from the drawn capacitances at typical agree within 1e-6;
+8. the generic script's assignment, paired and ordered with its own code, has the result's total and ratio.
+
+Every difference in a quantised file is printed on its own line with the file, section, capacitor or group and figure, and the exit is 1. On the results of ``make sizing`` the kT/C figures of the tool and the checker differ by at most 3e-13 dB.
+
+The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds the two sizing results and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. On a copy with the patch applied, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
 
 Run time
 --------

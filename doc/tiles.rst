@@ -20,7 +20,7 @@ A procedure NAME is split as in the PDK's own generators. ``leaf::NAME_defaults`
      - refused
    * - mim_unit, mim_dummy
      - w, l of the cap
-     - under 2 or over 30, the range of the PDK's generator
+     - under 1 (capm.1) or over 30 (the largest of the PDK's generator)
    * - switch_pair
      - wn, wp (finger widths), l
      - wn or wp under 0.6, which holds a contact row, l under 0.5
@@ -47,7 +47,7 @@ Cells with MOS devices (switch_pair, mirror, mirror_p, mirror_x2, diff_pair and 
 MIM unit
 --------
 
-``mim_unit`` is one sky130_fd_pr__cap_mim_m3_1 of 5 x 5 um. The bottom plate is metal3 and extends 0.2 um beyond the cap on every side. The top plate is contacted through the cap contact to metal4.
+``mim_unit`` is one sky130_fd_pr__cap_mim_m3_1 of 5 x 5 um. The bottom plate is metal3 and extends 0.2 um beyond the cap on every side. The top plate is contacted through the cap contact to metal4. The same procedure draws the trimmed units of the arrays at their own sizes. The PDK's generator stops at 2 um, but capm.1 allows 1 um, and a trimmed unit for a fraction under 0.17 of a unit needs a plate below 2 um. signoff's drc and lvs passed on mim_unit at 1 x 1, 1.5 x 1.005, 2 x 2 and 4.96 x 4.955 um and on mim_dummy at 1 x 1 um, in a scratch configuration run on 2026-12-24. Below 2 um the capacitance is the model's formula carried past the generator's range.
 
 .. list-table::
    :header-rows: 1

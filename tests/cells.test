@@ -169,7 +169,7 @@ foreach {cell pattern} {
     no_procedure {*no leaf procedure 'missing_procedure'*}
     not_pairs {*mim_unit: parameters 'w' are not name and value pairs*}
     unknown_parameter {*mim_unit: unknown parameter 'width'*}
-    mim_small {*mim_unit: w = '1.995' refused*}
+    mim_small {*mim_unit: w = '0.995' refused*}
     mim_large {*mim_unit: l = '30.005' refused*}
     mim_garbled {*mim_unit: w = 'five' refused*}
     mim_off_grid {*mim_unit: w = '5.002' refused, it is not on the 5 nm grid*}

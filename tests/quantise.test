@@ -221,6 +221,11 @@ test quantise-noise-plan {the paper's N2/D5 section at one unit per normalised u
     list [format %.2f [expr {1e3 * sqrt([dict get $shares C11])}]] [format %.2f [expr {1e3 * sqrt([dict get $shares C13])}]]
 } -result {1.21 1.08}
 
+# 889 units fill 30 x 30 sites and take a ring: 32 x 32 = 1024; 420 units fill 21 x 20: 23 x 22 = 506
+test quantise-sites {sites of an array with its dummy ring against the hand count} -body {
+    list [::diotile::sizing::array_sites 889] [::diotile::sizing::array_sites 420] [::diotile::sizing::array_sites 4]
+} -result {1024 506 16}
+
 # a small sizing result for the command-line tests
 set lpf5 [file join $scratch lpf5]
 file mkdir $lpf5
