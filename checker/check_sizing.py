@@ -621,19 +621,23 @@ class Search:
 
 # result JSON
 
-def load_result(path):
+def read_json_file(path, what):
     try:
         with open(path, encoding="utf-8") as stream:
             text = stream.read()
     except OSError as error:
-        raise InputError(f"cannot read the result {path}: {error.strerror}") from None
+        raise InputError(f"cannot read the {what} {path}: {error.strerror}") from None
     except UnicodeDecodeError:
-        raise InputError(f"the result {path} is not UTF-8 text") from None
+        raise InputError(f"the {what} {path} is not UTF-8 text") from None
     try:
-        result = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as error:
-        raise InputError(f"the result {path} is not valid JSON: {error.msg} at line {error.lineno} "
+        raise InputError(f"the {what} {path} is not valid JSON: {error.msg} at line {error.lineno} "
                          f"column {error.colno}") from None
+
+
+def load_result(path):
+    result = read_json_file(path, "result")
     non_finite = find_non_finite(result, "")
     if non_finite:
         raise InputError(f"the result has {non_finite}")
@@ -1621,18 +1625,7 @@ class Field:
 
 
 def load_input(path, what):
-    try:
-        with open(path, encoding="utf-8") as stream:
-            text = stream.read()
-    except OSError as error:
-        raise InputError(f"cannot read the {what} {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise InputError(f"the {what} {path} is not UTF-8 text") from None
-    try:
-        value = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise InputError(f"the {what} {path} is not valid JSON: {error.msg} at line {error.lineno} "
-                         f"column {error.colno}") from None
+    value = read_json_file(path, what)
     non_finite = find_non_finite(value, "")
     if non_finite:
         raise InputError(f"{path}: {non_finite}")

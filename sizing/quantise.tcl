@@ -1,3 +1,6 @@
+# the cell table's reader
+source [file join [file dirname [file normalize [info script]]] .. cells lib.tcl]
+
 namespace eval ::diotile::sizing {
     variable boltzmann 1.380649e-23
     variable quantise_rules {
@@ -22,40 +25,27 @@ namespace eval ::diotile::sizing {
 
 # the cell table's mim_unit row: {w l} in um
 proc ::diotile::sizing::read_unit {library} {
-    if {![file isfile $library] || [catch {open $library} channel]} {
+    if {![file isfile $library]} {
         error "$library: no such cell table"
     }
-    set lines [split [read $channel] \n]
-    close $channel
-    set found {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
-        if {[catch {lindex $text 0} name] || $name ne "mim_unit"} {
-            continue
-        }
-        if {$found ne "" || [llength $text] != 3 || [catch {dict size [lindex $text 2]}]} {
-            error "$library:$number: unreadable or repeated mim_unit row"
-        }
-        set found [lindex $text 2]
-    }
-    if {$found eq ""} {
+    set cells [leaf::table $library]
+    if {![dict exists $cells mim_unit]} {
         error "$library holds no mim_unit row"
     }
+    set parameters [lindex [dict get $cells mim_unit] 1]
+    if {[catch {dict size $parameters}]} {
+        error "$library: the parameters of mim_unit are not name and value pairs"
+    }
     foreach key {w l} {
-        if {![dict exists $found $key]} {
+        if {![dict exists $parameters $key]} {
             error "$library: mim_unit gives no $key"
         }
-        set value [dict get $found $key]
+        set value [dict get $parameters $key]
         if {![string is double -strict $value] || $value != $value || $value <= 0} {
             error "$library: mim_unit $key '$value' must be a positive size in um"
         }
     }
-    return [list [expr {double([dict get $found w])}] [expr {double([dict get $found l])}]]
+    return [list [expr {double([dict get $parameters w])}] [expr {double([dict get $parameters l])}]]
 }
 
 # charge equations of a section as x(n) = A x(n-1) + B q(n), q being the charge
