@@ -1,7 +1,7 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs Debian's tcl and tcllib and, from PyPI, numpy 2.4.6 and pytest 9.0.2. It checks that magic, netgen, klayout, ngspice, signoff, tclsh, python3 and patch are on the PATH and that ``PDK_ROOT`` holds sky130A, and then runs ``make test``, ``make all``, ``make check-sizing``, ``signoff run signoff/tiles.toml`` and ``make pair-sigma``. The sign-off run includes the planted fault linf_min_max, which rebuilds both sizing results in a copy of the project and runs the checker on them. ``make pair-sigma`` reads the pair bench's samples from that run. It prints ``signoff/pending`` at the end and fails when any step fails. A verdict of SIGNOFF OPEN passes, because every item that fails under it is listed in ``signoff/pending``.
+``.ci/run`` installs Debian's tcl and tcllib and, from PyPI, numpy 2.4.6 and pytest 9.0.2. It checks that magic, netgen, klayout, ngspice, signoff, tclsh, python3 and patch are on the PATH and that ``PDK_ROOT`` holds sky130A, and then runs ``make test``, ``make all`` (layouts, sizing and quantisation), ``make check-sizing``, ``signoff run signoff/tiles.toml`` and ``make pair-sigma``. The sign-off run includes the planted fault linf_min_max, which rebuilds both sizing results in a copy of the project and runs the checker on them. ``make pair-sigma`` reads the pair bench's samples from that run. It prints ``signoff/pending`` at the end and fails when any step fails. A verdict of SIGNOFF OPEN passes, because every item that fails under it is listed in ``signoff/pending``.
 
 CI must end within 60 minutes on 2 cores, with at least 10 minutes to spare.
 
@@ -33,5 +33,9 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - tcltest (172) and pytest (52), eleven leaf cells drawn, both filters sized and checked, tiles sign-off with the switch and three mirror benches at three corners, 20 pair samples at each of three corners and the linf_min_max fault, pair sigma
      - 152.2
      - 165.8
+   * - 2026-12-24
+     - tcltest (207, with three ngspice runs of the MIM unit) and pytest (120), eleven leaf cells drawn, both filters sized, quantised and checked with the N2/D5 table, tiles sign-off as above with the N2/D5 table rebuilt, pair sigma
+     - 188.9
+     - 201.4
 
 tcl, tcllib, numpy and pytest were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.
