@@ -294,13 +294,10 @@ proc ::diotile::sizing::choose_multipliers {kind normalised model unit_w unit_l}
 
     # noise power at m = 1 from each group alone, which falls as 1/m
     set unit [mim_capacitance $model typical $unit_w $unit_l]
+    set farads [dict map {name value} $normalised {expr {$value * $unit}}]
+    set noise [section_noise $kind $farads]
     set per_group {}
     dict for {group names} $present {
-        set farads {}
-        dict for {name value} $normalised {
-            dict set farads $name [expr {$value * $unit}]
-        }
-        set noise [section_noise $kind $farads]
         dict for {output figures} $noise {
             set power 0.0
             dict for {name share} [dict get $figures shares] {
@@ -319,13 +316,17 @@ proc ::diotile::sizing::choose_multipliers {kind normalised model unit_w unit_l}
         set group [lindex $group_list 0]
         set m [least_meeting $kind $normalised {} $group [estimate $per_group $group $budget] \
             [dict get $floors $group] $model $unit_w $unit_l]
+        if {$m eq ""} {
+            error "no multiplier up to $largest meets the kT/C rule of $wanted dB"
+        }
         set best [dict create $group $m]
     } else {
-        # each m2 with its least m1, until no larger m2 can give a smaller total
+        # each m2 with its least m1, until no larger m2 can give a smaller total; m1 is
+        # never below where least_meeting starts with group 2 noiseless
         lassign $group_list first second
         set best ""
         set best_total Inf
-        set first_least [expr {max([dict get $floors $first], [estimate $per_group $first $budget])}]
+        set first_least [expr {max([dict get $floors $first], [estimate $per_group $first $budget] - 3)}]
         for {set m2 [dict get $floors $second]} {$m2 <= $largest} {incr m2} {
             if {$m2 * [dict get $totals $second] + $first_least * [dict get $totals $first] > $best_total} {
                 break
