@@ -4,6 +4,11 @@ FILTERS := lpf9n hpf11n
 SIZING := $(FILTERS:%=build/sizing/%.json)
 QUANTISED := $(FILTERS:%=build/sizing/%.quantised.json)
 SIZING_SOURCES := sizing/size sizing/quantise $(wildcard sizing/*.tcl)
+
+# one thread for numpy's BLAS in the checker, as every other run here has
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 # the section that is drawn, held equal to blocks/tables/n2d5_form_a.json by the sign-off
 SECTION_TABLE := build/sizing/n2d5_form_a.json
 

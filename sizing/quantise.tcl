@@ -18,6 +18,9 @@ namespace eval ::diotile::sizing {
         first_order {C2 1 C3 1 C4 1 C5 1}
     }
     variable outputs {biquad {v1 vout} first_order {vout}}
+    # the noise rule holds the section's output, which the next section samples; v1's noise
+    # reaches the filter only through its transfer to vout, so it is printed and sets nothing
+    variable held_output {biquad vout first_order vout}
     variable cap_corners {typical high low}
     # for the area estimate only; the tiler sets the pitch of the arrays
     variable estimate_pitch_um 6.6
@@ -176,8 +179,10 @@ proc ::diotile::sizing::section_noise {kind farads} {
     return $result
 }
 
-proc ::diotile::sizing::least_dynamic_range {noise} {
-    return [tcl::mathfunc::min {*}[lmap {output figures} $noise {dict get $figures dynamic_range_db}]]
+# the dynamic range at the output that the noise rule holds
+proc ::diotile::sizing::held_dynamic_range {kind noise} {
+    variable held_output
+    return [dict get $noise [dict get $held_output $kind] dynamic_range_db]
 }
 
 # the capacitors of each group of a section that are not zero
@@ -292,21 +297,20 @@ proc ::diotile::sizing::choose_multipliers {kind normalised model unit_w unit_l}
         dict set totals $group $total
     }
 
-    # noise power at m = 1 from each group alone, which falls as 1/m
+    # noise power at the held output at m = 1 from each group alone, which falls as 1/m
+    variable held_output
     set unit [mim_capacitance $model typical $unit_w $unit_l]
     set farads [dict map {name value} $normalised {expr {$value * $unit}}]
-    set noise [section_noise $kind $farads]
+    set shares [dict get [section_noise $kind $farads] [dict get $held_output $kind] shares]
     set per_group {}
     dict for {group names} $present {
-        dict for {output figures} $noise {
-            set power 0.0
-            dict for {name share} [dict get $figures shares] {
-                if {$name in $names} {
-                    set power [expr {$power + $share}]
-                }
+        set power 0.0
+        dict for {name share} $shares {
+            if {$name in $names} {
+                set power [expr {$power + $share}]
             }
-            dict set per_group $group $output $power
         }
+        dict set per_group $group $power
     }
     set full [dict get $quantise_rules full_scale_peak_v]
     set budget [expr {$full * $full / 2.0 / 10.0 ** ($wanted / 10.0)}]
@@ -331,8 +335,7 @@ proc ::diotile::sizing::choose_multipliers {kind normalised model unit_w unit_l}
             if {$m2 * [dict get $totals $second] + $first_least * [dict get $totals $first] > $best_total} {
                 break
             }
-            set share [tcl::mathfunc::max {*}[lmap {output power} [dict get $per_group $second] {expr {$power / $m2}}]]
-            if {$share >= $budget} {
+            if {[dict get $per_group $second] / $m2 >= $budget} {
                 continue
             }
             set m1 [least_meeting $kind $normalised [dict create $second $m2] $first \
@@ -356,18 +359,12 @@ proc ::diotile::sizing::choose_multipliers {kind normalised model unit_w unit_l}
     return [dict create multipliers $best alone $alone per_group $per_group budget $budget drawn $drawn noise $noise]
 }
 
-# the ideal least m of a group for the noise budget, the other group at m_other; the
-# drawn section differs from the ideal one by a trimmed unit's rounding at most
-proc ::diotile::sizing::estimate {per_group group budget {other {}} {m_other 1}} {
-    set m 1
-    dict for {output power} [dict get $per_group $group] {
-        set left $budget
-        if {$other ne ""} {
-            set left [expr {$budget - [dict get $other $output] / $m_other}]
-        }
-        set m [expr {max($m, int(ceil($power / $left - 1e-9)))}]
-    }
-    return $m
+# the ideal least m of a group for the noise budget, the other group's power at m = 1
+# given as other at m_other; the drawn section differs from the ideal one by a trimmed
+# unit's rounding at most
+proc ::diotile::sizing::estimate {per_group group budget {other 0.0} {m_other 1}} {
+    set left [expr {$budget - $other / $m_other}]
+    return [expr {max(1, int(ceil([dict get $per_group $group] / $left - 1e-9)))}]
 }
 
 # the least m of a group, from a little under the estimate, at which the drawn section
@@ -383,33 +380,27 @@ proc ::diotile::sizing::least_meeting {kind normalised held group estimate floor
         set multipliers [dict merge $held [dict create $group $m]]
         set drawn [draw_section $kind $normalised $multipliers $model $unit_w $unit_l]
         set noise [section_noise $kind [section_farads $normalised $drawn $model $unit_w $unit_l typical]]
-        if {[least_dynamic_range $noise] >= [dict get $quantise_rules dynamic_range_db]} {
+        if {[held_dynamic_range $kind $noise] >= [dict get $quantise_rules dynamic_range_db]} {
             return $m
         }
     }
     return ""
 }
 
-# the least m of one group for the noise at each output, the other groups held
+# the least m of one group for the noise at the held output, the other groups held
 proc ::diotile::sizing::least_for_noise {kind normalised multipliers group model unit_w unit_l} {
     variable quantise_rules
     set wanted [dict get $quantise_rules dynamic_range_db]
     set chosen [dict get $multipliers $group]
-    set least {}
     for {set m 1} {$m <= $chosen} {incr m} {
         dict set multipliers $group $m
         set drawn [draw_section $kind $normalised $multipliers $model $unit_w $unit_l]
         set noise [section_noise $kind [section_farads $normalised $drawn $model $unit_w $unit_l typical]]
-        dict for {output figures} $noise {
-            if {![dict exists $least $output] && [dict get $figures dynamic_range_db] >= $wanted} {
-                dict set least $output $m
-            }
-        }
-        if {[dict size $least] == [dict size $noise]} {
-            break
+        if {[held_dynamic_range $kind $noise] >= $wanted} {
+            return $m
         }
     }
-    return $least
+    error "group $group meets the kT/C rule at no m up to $chosen"
 }
 
 # roots of a0 + a1 z^-1 + a2 z^-2 (or a0 + a1 z^-1): {re im} pairs, the upper one first
@@ -516,8 +507,7 @@ proc ::diotile::sizing::quantise_section {section model unit_w unit_l} {
     dict for {group names} $present {
         set m [dict get $multipliers $group]
         set alone [dict get $chosen alone $group]
-        set by_output [least_for_noise $kind $normalised $multipliers $group $model $unit_w $unit_l]
-        set noise_least [tcl::mathfunc::max {*}[dict values $by_output]]
+        set noise_least [least_for_noise $kind $normalised $multipliers $group $model $unit_w $unit_l]
         set reasons {}
         if {$m == [dict get $alone smallest]} {
             lappend reasons smallest
@@ -535,7 +525,7 @@ proc ::diotile::sizing::quantise_section {section model unit_w unit_l} {
         }
         dict set groups $group [dict create capacitors $names m $m set_by $reasons \
             least_m [dict create smallest [dict get $alone smallest] trimmed [dict get $alone trimmed] \
-                noise $noise_least noise_by_output $by_output] \
+                noise $noise_least] \
             smallest [lindex [smallest_rule $normalised $names $m] 1] \
             trimmed [lindex [trim_rule $normalised $names $m $model $unit_w $unit_l] 1] \
             units $units]
@@ -588,4 +578,89 @@ proc ::diotile::sizing::array_sites {units} {
     set columns [expr {int(ceil(sqrt($units)))}]
     set rows [expr {int(ceil(double($units) / $columns))}]
     return [expr {($columns + 2) * ($rows + 2)}]
+}
+
+namespace eval ::diotile::sizing {
+    # every op-amp's network in each phase: the capacitors on its virtual ground, those of
+    # them that return to its own output, and the switched capacitors on its output; C12,
+    # C14, C23 and C1 are unswitched, and a capacitor that is zero drops out
+    variable phases {
+        biquad {
+            1 {output v1 feedback {C10}
+                phi1 {role holds virtual_ground {C10 C12 C14} load {}}
+                phi2 {role integrates virtual_ground {C10 C11 C12 C13 C14} load {C22}}}
+            2 {output vout feedback {C20 C21}
+                phi1 {role integrates virtual_ground {C20 C21 C22 C23} load {C21 C12}}
+                phi2 {role holds virtual_ground {C20 C23} load {C11 C12}}}
+        }
+        first_order {
+            1 {output vout feedback {C0 C4}
+                phi1 {role integrates virtual_ground {C0 C1 C2 C4} load {C4 C5}}
+                phi2 {role integrates virtual_ground {C0 C1 C3 C5} load {}}}
+        }
+    }
+    # the capacitors of a section that hang on its input in each phase
+    variable input_phases {
+        biquad {phi1 {C14 C23} phi2 {C13 C14 C23}}
+        first_order {phi1 {C1 C2} phi2 {C1 C3}}
+    }
+}
+
+# drawn capacitance in fF at typical of the capacitors of a quantised section that exist
+proc ::diotile::sizing::typical_ff {section names} {
+    set result {}
+    foreach name $names {
+        if {[dict exists $section capacitors $name]} {
+            dict set result $name [dict get $section capacitors $name drawn typical ff]
+        }
+    }
+    return $result
+}
+
+# feedback factor and output load of every op-amp of a quantised section in each phase,
+# at typical; next is the quantised section that samples vout, empty for the last one
+proc ::diotile::sizing::section_networks {section next} {
+    variable phases
+    variable input_phases
+    set kind [dict get $section kind]
+    set networks {}
+    dict for {opamp network} [dict get $phases $kind] {
+        set result [dict create output [dict get $network output]]
+        foreach phase {phi1 phi2} {
+            set figures [dict get $network $phase]
+            set around [typical_ff $section [dict get $figures virtual_ground]]
+            set total 0.0
+            set feedback 0.0
+            dict for {name ff} $around {
+                set total [expr {$total + $ff}]
+                if {$name in [dict get $network feedback]} {
+                    set feedback [expr {$feedback + $ff}]
+                }
+            }
+            set load [typical_ff $section [dict get $figures load]]
+            if {$next ne "" && [dict get $network output] eq "vout"} {
+                set next_kind [dict get $next kind]
+                dict for {name ff} [typical_ff $next [dict get $input_phases $next_kind $phase]] {
+                    dict set load next.$name $ff
+                }
+            }
+            set load_ff 0.0
+            dict for {name ff} $load {
+                set load_ff [expr {$load_ff + $ff}]
+            }
+            dict set result $phase [dict create role [dict get $figures role] \
+                feedback_factor [expr {$feedback / $total}] load $load load_ff $load_ff]
+        }
+        dict set networks $opamp $result
+    }
+    if {$next eq ""} {
+        set sampled {}
+    } else {
+        set next_kind [dict get $next kind]
+        set names [lsort -unique [concat {*}[dict values [dict get $input_phases $next_kind]]]]
+        set sampled [dict create position [dict get $next position] zero [dict get $next zero] \
+            pole [dict get $next pole] kind $next_kind multipliers [dict get $next multipliers] \
+            input_ff [typical_ff $next $names]]
+    }
+    return [dict merge $section [dict create networks $networks next_section $sampled]]
 }

@@ -47,6 +47,9 @@ proc ::diotile::sizing::read_sizing {path} {
                     error "$path: $where.$key is missing"
                 }
             }
+            if {[dict get $section position] != $index + 1} {
+                error "$path: $where.position is [dict get $section position], not [expr {$index + 1}] in cascade order"
+            }
             set kind [dict get $section kind]
             if {![dict exists $groups $kind]} {
                 error "$path: $where.kind '$kind' is neither biquad nor first_order"
@@ -113,8 +116,7 @@ proc ::diotile::sizing::json_quantised_section {section} {
             least_m [json::write object \
                 smallest [dict get $least smallest] \
                 trimmed [dict get $least trimmed] \
-                noise [dict get $least noise] \
-                noise_by_output [json::write object {*}[dict get $least noise_by_output]]] \
+                noise [dict get $least noise]] \
             smallest [json::write object capacitor [json::write string $smallest_name] units [json_number $smallest_units]] \
             least_whole_with_trim $trimmed_json \
             units [dict get $figures units]]
@@ -134,6 +136,7 @@ proc ::diotile::sizing::json_quantised_section {section} {
             rounding [json_or_null [dict get $item rounding]] \
             drawn [json::write object {*}$drawn]]
     }
+    variable held_output
     set noise {}
     dict for {output figures} [dict get $section noise] {
         set shares {}
@@ -143,7 +146,30 @@ proc ::diotile::sizing::json_quantised_section {section} {
         lappend noise $output [json::write object \
             rms_uv [json_number [dict get $figures rms_uv]] \
             dynamic_range_db [json_number [dict get $figures dynamic_range_db]] \
-            shares_uv [json::write object {*}$shares]]
+            shares_uv [json::write object {*}$shares] \
+            sets_multiplier [expr {$output eq [dict get $held_output [dict get $section kind]] ? "true" : "false"}]]
+    }
+    set networks {}
+    dict for {opamp network} [dict get $section networks] {
+        set by_phase {}
+        foreach phase {phi1 phi2} {
+            set figures [dict get $network $phase]
+            lappend by_phase $phase [json::write object \
+                role [json::write string [dict get $figures role]] \
+                feedback_factor [json_number [dict get $figures feedback_factor]] \
+                load [json_numbers [dict get $figures load]] \
+                load_ff [json_number [dict get $figures load_ff]]]
+        }
+        lappend networks $opamp [json::write object output [json::write string [dict get $network output]] {*}$by_phase]
+    }
+    set next [dict get $section next_section]
+    if {$next eq ""} {
+        set next_json null
+    } else {
+        set next_json [json::write object position [dict get $next position] \
+            zero [json::write string [dict get $next zero]] pole [json::write string [dict get $next pole]] \
+            kind [json::write string [dict get $next kind]] multipliers [json::write object {*}[dict get $next multipliers]] \
+            input_ff [json_numbers [dict get $next input_ff]]]
     }
     set response [dict get $section response]
     set by_corner {}
@@ -170,6 +196,8 @@ proc ::diotile::sizing::json_quantised_section {section} {
         response [json::write object design [json_numbers [dict get $response design]] {*}$by_corner] \
         targets [json_numbers [dict get $section targets]] \
         design_targets [json_numbers [dict get $section design_targets]] \
+        networks [json::write object {*}$networks] \
+        next_section $next_json \
         area [json_numbers [dict get $section area]]]
 }
 
@@ -200,6 +228,7 @@ proc ::diotile::sizing::report_section {form section} {
     variable cap_corners
     variable quantise_rules
     variable peak_frequency_pct
+    variable held_output
     set lines {}
     set kind [dict get $section kind]
     lappend lines [format "Form %s, section %d, %s/%s (%s)" $form [dict get $section position] \
@@ -227,9 +256,8 @@ proc ::diotile::sizing::report_section {form section} {
             if {$other eq $group} continue
             format "group %s at m = %d" $other $m
         }]
-        set by_output [lmap {output m} [dict get $least noise_by_output] {format "m >= %d for %s" $m $output}]
-        lappend lines [format "    kT/C at %.0f dB: %s%s" [dict get $quantise_rules dynamic_range_db] [join $by_output ", "] \
-            [expr {$others eq "" ? "" : ", with [join $others {, }]"}]]
+        lappend lines [format "    kT/C at %.0f dB at %s: m >= %d%s" [dict get $quantise_rules dynamic_range_db] \
+            [dict get $held_output $kind] [dict get $least noise] [expr {$others eq "" ? "" : ", with [join $others {, }]"}]]
     }
 
     lappend lines [format "  %-4s %5s %10s %10s %7s %-15s %10s %10s  %s" capacitor group normalised units whole "trimmed unit" \
@@ -251,7 +279,8 @@ proc ::diotile::sizing::report_section {form section} {
     }
 
     set noise_text [lmap {output figures} [dict get $section noise] {
-        format "%s %.1f uV rms, %.2f dB" $output [dict get $figures rms_uv] [dict get $figures dynamic_range_db]
+        format "%s %.1f uV rms, %.2f dB%s" $output [dict get $figures rms_uv] [dict get $figures dynamic_range_db] \
+            [expr {$output eq [dict get $held_output $kind] ? "" : " (sets no multiplier)"}]
     }]
     lappend lines [format "  kT/C noise, drawn at typical: %s" [join $noise_text "; "]]
 
@@ -274,6 +303,7 @@ proc ::diotile::sizing::report_section {form section} {
         format "%s %.4f (normalised %.4f)" $output $value [dict get $section design_targets $output]
     }]
     lappend lines [format "  L-infinity targets from the section input, drawn at typical: %s" [join $targets ", "]]
+    lappend lines {*}[report_networks $section]
     set area [dict get $section area]
     lappend lines [format "  %d units on %d sites with the dummy rings, about %.0f um2 at a pitch of %.1f um" \
         [dict get $area units] [dict get $area sites] [dict get $area estimate_um2] $::diotile::sizing::estimate_pitch_um]
@@ -285,4 +315,27 @@ proc ::diotile::sizing::shift_text {shift} {
         return [format "%+.2e abs" [dict get $shift shift_abs]]
     }
     return [format "%+.4f" [dict get $shift shift_pct]]
+}
+
+# each op-amp's feedback factor and output load in both phases, and what samples vout
+proc ::diotile::sizing::report_networks {section} {
+    set lines {}
+    dict for {opamp network} [dict get $section networks] {
+        foreach phase {phi1 phi2} {
+            set figures [dict get $network $phase]
+            set load [lmap {name ff} [dict get $figures load] {format "%s %.1f" [string map {next. "next "} $name] $ff}]
+            lappend lines [format "  op-amp %s (%s), %s, %s: feedback factor %.4f, switched load %s" $opamp \
+                [dict get $network output] $phase [dict get $figures role] [dict get $figures feedback_factor] \
+                [expr {$load eq "" ? "none" : "[join $load {, }] fF, [format %.3f [expr {1e-3 * [dict get $figures load_ff]}]] pF in all"}]]
+        }
+    }
+    set next [dict get $section next_section]
+    if {$next eq ""} {
+        lappend lines "  last section: vout carries no next section's load"
+    } else {
+        set inputs [lmap {name ff} [dict get $next input_ff] {format "%s %.1f fF" $name $ff}]
+        lappend lines [format "  vout is sampled by section %d, %s/%s, with %s" [dict get $next position] \
+            [dict get $next zero] [dict get $next pole] [join $inputs ", "]]
+    }
+    return $lines
 }

@@ -240,8 +240,10 @@ test quantise-cli-whole {every section of both forms is quantised and the rules 
             dict for {group figures} [dict get $section groups] {
                 lappend checks [expr {[dict get $figures smallest units] >= 4 - 1e-9}]
             }
-            dict for {output figures} [dict get $section noise] {
-                lappend checks [expr {[dict get $figures dynamic_range_db] >= 61.0}]
+            lappend checks [expr {[dict get $section noise vout dynamic_range_db] >= 61.0}] \
+                [string is true -strict [dict get $section noise vout sets_multiplier]]
+            if {[dict exists $section noise v1]} {
+                lappend checks [string is false -strict [dict get $section noise v1 sets_multiplier]]
             }
         }
     }
@@ -266,7 +268,7 @@ test quantise-cli-least {no multiplier of a section can be lowered alone} -body 
                 set meets [expr {$m > 1
                     && [lindex [::diotile::sizing::smallest_rule $normalised $names [expr {$m - 1}]] 0]
                     && [lindex [::diotile::sizing::trim_rule $normalised $names [expr {$m - 1}] $model 5.0 5.0] 0]
-                    && [::diotile::sizing::least_dynamic_range $noise] >= 61.0}]
+                    && [::diotile::sizing::held_dynamic_range $kind $noise] >= 61.0}]
                 lappend checks [expr {!$meets}]
             }
         }
@@ -293,6 +295,7 @@ foreach {name input message} {
     garbled quantise_garbled.json {*quantise_garbled.json: not a sizing result (the JSON cannot be read)}
     field quantise_missing_field.json {*quantise_missing_field.json: forms.A.best.sections\[0\].capacitors.C13 is missing or not a number of at least 0}
     writer quantise_writer.json {*quantise_writer.json: not a sizing result (written by 'someone/else')}
+    position quantise_position.json {*quantise_position.json: forms.A.best.sections\[0\].position is 2, not 1 in cascade order}
 } {
     test quantise-cli-refuse-$name "the sizing result $name stops the tool and writes nothing" -body {
         set out [file join $scratch refused_$name]
@@ -349,5 +352,85 @@ test quantise-generic {the generic pairing and order, whatever the order of list
     }
     set result
 } -result {{N2/D2 first N3/D3} {N2/D2 first N3/D3}}
+
+# a quantised section with the given typical capacitances in fF, enough for section_networks
+proc drawn_section {kind position values} {
+    set capacitors {}
+    dict for {name ff} $values {
+        dict set capacitors $name [dict create drawn [dict create typical [dict create ff $ff]]]
+    }
+    return [dict create kind $kind position $position zero N$position pole D$position \
+        multipliers {1 4 2 4} capacitors $capacitors]
+}
+
+proc network_figures {section} {
+    set result {}
+    dict for {opamp network} [dict get $section networks] {
+        foreach phase {phi1 phi2} {
+            set figures [dict get $network $phase]
+            lappend result [list $opamp $phase [dict get $figures role] \
+                [format %.4f [dict get $figures feedback_factor]] [dict get $figures load] \
+                [format %.1f [dict get $figures load_ff]]]
+        }
+    }
+    return $result
+}
+
+# form A, in fF: op-amp 1 in phi2 sees C10 / (C10 + C11 + C13) = 1000 / 4000 and drives C22;
+# op-amp 2 in phi1 sees (C20 + C21) / (C20 + C21 + C22 + C23) = 5000 / 8000 and drives C21 and
+# the next C23, in phi2 C20 / (C20 + C23) = 4000 / 5000 and drives C11 with the next C13 and C23
+test quantise-networks-form-a {feedback factors and loads of a form-A biquad against the hand figures} -body {
+    set section [drawn_section biquad 1 {C10 1000 C11 2000 C13 1000 C20 4000 C21 1000 C22 2000 C23 1000}]
+    set next [drawn_section biquad 2 {C10 1000 C11 1000 C13 500 C20 3000 C21 1000 C22 1000 C23 250}]
+    set section [::diotile::sizing::section_networks $section $next]
+    list {*}[network_figures $section] [dict get $section next_section input_ff]
+} -result {{1 phi1 holds 1.0000 {} 0.0} {1 phi2 integrates 0.2500 {C22 2000} 2000.0}\
+ {2 phi1 integrates 0.6250 {C21 1000 next.C23 250} 1250.0} {2 phi2 holds 0.8000 {C11 2000 next.C13 500 next.C23 250} 2750.0}\
+ {C13 500 C23 250}}
+
+# form B before a first-order section: C12 stays on op-amp 1's virtual ground, 1000 / 1500 in
+# phi1 and 1000 / 4500 in phi2, and loads vout in both phases; C21 is absent, so op-amp 2 sees
+# 4000 / 7000 in phi1. The first-order section takes C1 and C2 in phi1, C1 and C3 in phi2
+test quantise-networks-form-b {feedback factors and loads of a form-B biquad against the hand figures} -body {
+    set section [drawn_section biquad 1 {C10 1000 C11 2000 C12 500 C13 1000 C20 4000 C22 2000 C23 1000}]
+    set next [drawn_section first_order 2 {C0 1000 C1 500 C2 250 C3 250 C4 200}]
+    set section [::diotile::sizing::section_networks $section $next]
+    list {*}[network_figures $section] [dict get $section next_section kind]
+} -result {{1 phi1 holds 0.6667 {} 0.0} {1 phi2 integrates 0.2222 {C22 2000} 2000.0}\
+ {2 phi1 integrates 0.5714 {C12 500 next.C1 500 next.C2 250} 1250.0}\
+ {2 phi2 holds 0.8000 {C11 2000 C12 500 next.C1 500 next.C3 250} 3250.0} first_order}
+
+# the first-order section integrates in both phases: (C0 + C4) / (C0 + C1 + C2 + C4) = 1200 / 1950
+# in phi1 with C4 and C5 on vout, and C0 / (C0 + C1 + C3 + C5) = 1000 / 2050 in phi2
+test quantise-networks-first-order {feedback factors and loads of a first-order section against the hand figures} -body {
+    set section [drawn_section first_order 1 {C0 1000 C1 500 C2 250 C3 250 C4 200 C5 300}]
+    set next [drawn_section biquad 2 {C10 1000 C11 1000 C13 500 C20 3000 C21 1000 C22 1000 C23 250}]
+    network_figures [::diotile::sizing::section_networks $section $next]
+} -result {{1 phi1 integrates 0.6154 {C4 200 C5 300 next.C23 250} 750.0} {1 phi2 integrates 0.4878 {next.C13 500 next.C23 250} 750.0}}
+
+test quantise-networks-last {the last section carries no next load} -body {
+    set section [drawn_section biquad 3 {C10 1000 C11 2000 C13 1000 C20 4000 C21 1000 C22 2000 C23 1000}]
+    set section [::diotile::sizing::section_networks $section ""]
+    list [lrange [network_figures $section] 2 3] [dict get $section next_section]
+} -result {{{2 phi1 integrates 0.6250 {C21 1000} 1000.0} {2 phi2 holds 0.8000 {C11 2000} 2000.0}} {}}
+
+# N2/D5 of the 9th-order LPF(N): op-amp 1's virtual ground reaches v1 with 2.6 times its gain
+# to vout, so v1 would need m1 = 197; the rule follows vout, which needs 22 and 4 (380 units)
+test quantise-n2d5-vout {the N2/D5 multipliers follow vout where v1 is the noisier output} -body {
+    set folder [file join $scratch lpf9n]
+    file mkdir $folder
+    exec tclsh $size [file join $root tests fixtures lpf9n.filter] $folder
+    set table [file join $folder n2d5.json]
+    lassign [run_quantise --section A:N2/D5 [file join $folder lpf9n.json] $table] code output
+    set section [dict get [read_json $table] section]
+    set v1 [dict get $section noise v1]
+    set vout [dict get $section noise vout]
+    list $code [dict get $section multipliers] [expr {int([dict get $section area units])}] \
+        [expr {[dict get $v1 dynamic_range_db] < [dict get $vout dynamic_range_db] - 8.0}] \
+        [expr {[dict get $vout dynamic_range_db] >= 61.0 && [dict get $vout dynamic_range_db] < 61.1}] \
+        [dict get $v1 sets_multiplier] [dict get $vout sets_multiplier] \
+        [dict get $section groups 1 least_m noise] [dict get $section next_section pole] \
+        [string match "*v1 * dB (sets no multiplier)*" $output]
+} -result {0 {1 22 2 4} 380 1 1 false true 22 D4 1}
 
 cleanupTests
