@@ -36,6 +36,7 @@ TOLERANCES = {
     "normalised": ("relative", 1e-12),
     "kit": ("relative", 1e-9),
     "drawn": ("relative", 1e-9),
+    "feedback": ("relative", 1e-9),
     "rounding": ("absolute", 1e-6),
     "noise": ("absolute", 0.1),
     "frequency": ("absolute", 1e-6),
@@ -51,6 +52,8 @@ BIQUAD_SCALING = {"C10": "k1", "C11": "k2", "C12": "k2", "C13": "k_in", "C14": "
 FIRST_ORDER_SCALING = {"C0": "k", "C1": "k_in", "C2": "k_in", "C3": "k_in", "C4": "k", "C5": "k"}
 FORM_ZEROS = {"A": ("C12", "C14"), "B": ("C21", "C14")}
 OUTPUTS = {"biquad": ("v1", "vout"), "first_order": ("vout",)}
+# the output that the next section samples, and the only one that rule 3 holds
+SECTION_OUTPUT = {"biquad": "vout", "first_order": "vout"}
 SCALES = {"biquad": ("k1", "k2", "k_in"), "first_order": ("k", "k_in")}
 SEARCH_FIGURES = {
     "exhaustive": (("assignments", "integer"), ("minimum", "number"), ("second_best", "number"),
@@ -1517,6 +1520,67 @@ def dynamic_range(power):
     return 10.0 * math.log10(full * full / 2.0 / power)
 
 
+# op-amp networks
+
+@dataclass(frozen=True)
+class Network:
+    role: str
+    ground: tuple
+    feedback: tuple
+    load: tuple
+
+
+# each phase gives the capacitors on the virtual ground, those of them that return to the
+# op-amp's own output, and the switched capacitors on that output
+OPAMPS = {
+    "biquad": {
+        "1": ("v1", {"phi1": Network("holds", ("C10", "C12", "C14"), ("C10",), ()),
+                     "phi2": Network("integrates", ("C10", "C11", "C12", "C13", "C14"), ("C10",), ("C22",))}),
+        "2": ("vout", {"phi1": Network("integrates", ("C20", "C21", "C22", "C23"), ("C20", "C21"), ("C21", "C12")),
+                       "phi2": Network("holds", ("C20", "C23"), ("C20",), ("C11", "C12"))}),
+    },
+    "first_order": {
+        "1": ("vout", {"phi1": Network("integrates", ("C0", "C1", "C2", "C4"), ("C0", "C4"), ("C4", "C5")),
+                       "phi2": Network("integrates", ("C0", "C1", "C3", "C5"), ("C0",), ())}),
+    },
+}
+PHASES = ("phi1", "phi2")
+# what a section hangs on its input node in each phase
+INPUTS = {"biquad": {"phi1": ("C14", "C23"), "phi2": ("C13", "C14", "C23")},
+          "first_order": {"phi1": ("C1", "C2"), "phi2": ("C1", "C3")}}
+NEXT_PREFIX = "next."
+
+
+def typical_ff(drawings, basis):
+    return {name: 1e15 * drawn_farads(drawing, basis.model, basis.unit_size, "typical")
+            for name, drawing in drawings.items()}
+
+
+def input_ff(kind, ff, phases=PHASES):
+    return {name: ff[name] for phase in phases for name in INPUTS[kind][phase] if name in ff}
+
+
+def section_networks(kind, ff, following=None):
+    """Output, role, feedback factor and switched load of every op-amp in each phase, from
+    the drawn capacitances in fF of the section's present capacitors; following is the kind
+    and capacitances of the next section, or None for the last one."""
+    networks = {}
+    for opamp, (output, phases) in OPAMPS[kind].items():
+        networks[opamp] = {"output": output}
+        for phase, network in phases.items():
+            ground = [name for name in network.ground if name in ff]
+            feedback = sum(ff[name] for name in ground if name in network.feedback)
+            load = {name: ff[name] for name in network.load if name in ff}
+            if following and output == SECTION_OUTPUT[kind]:
+                next_kind, next_ff = following
+                load.update({NEXT_PREFIX + name: value
+                             for name, value in input_ff(next_kind, next_ff, (phase,)).items()})
+            networks[opamp][phase] = {"role": network.role,
+                                      "feedback_factor": feedback / sum(ff[name] for name in ground),
+                                      "load": load, "load_ff": sum(load.values())}
+    return networks
+
+
 # poles and zeros
 
 def first_root(coefficients):
@@ -1606,6 +1670,11 @@ class Field:
     def integer(self):
         if not KINDS["integer"](self.value):
             self.refuse(f"is {json.dumps(self.value)[:40]}, not an integer")
+        return self.value
+
+    def boolean(self):
+        if not isinstance(self.value, bool):
+            self.refuse(f"is {json.dumps(self.value)[:40]}, not true or false")
         return self.value
 
     def text(self):
@@ -1698,9 +1767,10 @@ def section_key(section):
     return f"section {section['position']} ({section['zero']}/{section['pole']})"
 
 
-def check_quantised_section(label, found, sizing_section, basis, findings, grid):
-    """Every figure of one quantised section against the checker's own; returns the
-    differences of the noise figures in dB."""
+def check_quantised_section(label, found, sizing_section, following, basis, findings, grid):
+    """Every figure of one quantised section against the checker's own; following holds the
+    next section of the sizing result and of the same file, each None where there is none.
+    Returns the differences of the noise figures in dB."""
     model, unit_size = basis.model, basis.unit_size
     kind = sizing_section["kind"]
     normalised = sizing_section["capacitors"]
@@ -1742,13 +1812,15 @@ def check_quantised_section(label, found, sizing_section, basis, findings, grid)
             return {}
 
     noise = section_noise(kind, farads["typical"], grid)
-    low = rule_3_text(noise)
+    low = rule_3_text(kind, noise)
     if low:
         findings.fail(f"{label}: with {multipliers_text(multipliers)} the section breaks {low}")
-    check_groups(label, found["groups"], kind, normalised, multipliers, drawings, noise, basis, findings)
+    check_groups(label, found["groups"], kind, normalised, multipliers, drawings, basis, findings)
     differences = check_noise(label, found["noise"], kind, noise, findings)
     check_response(label, found["response"], kind, normalised, multipliers, farads, findings)
     check_targets(label, found["targets"], kind, farads["typical"], basis, findings)
+    next_drawn = check_next_section(label, found["next_section"], *following, basis, findings, grid)
+    check_networks(label, found["networks"], section_networks(kind, typical_ff(drawings, basis), next_drawn), findings)
 
     area = found["area"]
     units = sum(drawing.whole + (1 if drawing.trim else 0) for drawing in drawings.values())
@@ -1858,10 +1930,15 @@ def multipliers_text(multipliers):
     return " and ".join(f"group {group} at m = {m}" for group, m in multipliers.items())
 
 
-def rule_3_text(noise):
-    low = [f"{output} at {figures['dynamic_range_db']:.3f} dB" for output, figures in noise.items()
-           if figures["dynamic_range_db"] < QUANTISE_RULES["dynamic_range_db"]]
-    return f"rule 3 ({', '.join(low)})" if low else None
+def meets_rule_3(kind, noise):
+    return noise[SECTION_OUTPUT[kind]]["dynamic_range_db"] >= QUANTISE_RULES["dynamic_range_db"]
+
+
+def rule_3_text(kind, noise):
+    if meets_rule_3(kind, noise):
+        return None
+    output = SECTION_OUTPUT[kind]
+    return f"rule 3 ({output} at {noise[output]['dynamic_range_db']:.3f} dB)"
 
 
 def rules_broken(kind, normalised, multipliers, group, basis, grid):
@@ -1878,25 +1955,22 @@ def rules_broken(kind, normalised, multipliers, group, basis, grid):
         broken.append(f"rule 2 ({fewest[0]} has {fewest[1]} whole units under a trimmed unit)")
     if grid is not None:
         farads = section_farads(normalised, drawings, basis.model, basis.unit_size, "typical")
-        low = rule_3_text(section_noise(kind, farads, grid))
+        low = rule_3_text(kind, section_noise(kind, farads, grid))
         if low:
             broken.append(low)
     return broken
 
 
 def least_for_noise(kind, normalised, multipliers, group, basis, grid):
-    """Least m of one group for the noise rule at each output, the other group held."""
-    least = {}
+    """Least m of one group for rule 3, the other group held; None if the group's own m
+    does not reach it."""
     for m in range(1, multipliers[group] + 1):
         trial = dict(multipliers, **{group: m})
         drawings = draw_section(kind, normalised, trial, basis.model, basis.unit_size)
         noise = section_noise(kind, section_farads(normalised, drawings, basis.model, basis.unit_size, "typical"), grid)
-        for output, figures in noise.items():
-            if output not in least and figures["dynamic_range_db"] >= QUANTISE_RULES["dynamic_range_db"]:
-                least[output] = m
-        if len(least) == len(noise):
-            break
-    return least
+        if meets_rule_3(kind, noise):
+            return m
+    return None
 
 
 def least_alone(kind, normalised, multipliers, group, basis, rule):
@@ -1907,7 +1981,22 @@ def least_alone(kind, normalised, multipliers, group, basis, rule):
     raise ValueError(f"no multiplier up to {LARGEST_MULTIPLIER} meets {rule} for group {group}")
 
 
-def check_groups(label, found, kind, normalised, multipliers, drawings, noise, basis, findings):
+def least_faults(label, kind, normalised, multipliers, group, basis, grid):
+    """Rules 1 and 2 that one group breaks at its m, or else an m - 1 that meets all three
+    rules with the other group held."""
+    m = multipliers[group]
+    broken = rules_broken(kind, normalised, multipliers, group, basis, None)
+    faults = [f"{label}: with group {group} at m = {m} the section breaks {text}" for text in broken]
+    if m > 1 and not broken:
+        lower = dict(multipliers, **{group: m - 1})
+        if not rules_broken(kind, normalised, lower, group, basis, grid):
+            held = [f"group {other} at m = {value}" for other, value in multipliers.items() if other != group]
+            faults.append(f"{label}, group {group}: m = {m} is not the least, m = {m - 1} meets rules 1, 2 and 3"
+                          + (f" with {held[0]}" if held else ""))
+    return faults
+
+
+def check_groups(label, found, kind, normalised, multipliers, drawings, basis, findings):
     groups = present_groups(kind, normalised)
     if sorted(found.keys()) != sorted(groups):
         findings.fail(f"{label}: groups holds {', '.join(found.keys())}, the section has groups {', '.join(groups)}")
@@ -1938,31 +2027,22 @@ def check_groups(label, found, kind, normalised, multipliers, drawings, noise, b
         recorded = None if recorded.null else (recorded["capacitor"].text(), recorded["whole"].integer())
         if recorded != fewest:
             findings.fail(f"{where}: least_whole_with_trim is {trimmed_text(recorded)}, own {trimmed_text(fewest)}")
-        broken = rules_broken(kind, normalised, multipliers, group, basis, None)
-        for text in broken:
-            findings.fail(f"{label}: with group {group} at m = {m} the section breaks {text}")
 
-        # one below
-        if m > 1 and not broken:
-            lower = dict(multipliers, **{group: m - 1})
-            if not rules_broken(kind, normalised, lower, group, basis, grid):
-                held = [f"group {other} at m = {value}" for other, value in multipliers.items() if other != group]
-                findings.fail(f"{where}: m = {m} is not the least, m = {m - 1} meets rules 1, 2 and 3"
-                              + (f" with {held[0]}" if held else ""))
+        # m meets the rules and m - 1 does not
+        for message in least_faults(label, kind, normalised, multipliers, group, basis, grid):
+            findings.fail(message)
 
         # least multipliers of each rule
         least = record["least_m"]
         own = {"smallest": least_alone(kind, normalised, multipliers, group, basis, "rule 1"),
-               "trimmed": least_alone(kind, normalised, multipliers, group, basis, "rule 2")}
-        by_output = least_for_noise(kind, normalised, multipliers, group, basis, scan)
-        own["noise"] = max(by_output.values()) if len(by_output) == len(noise) else None
+               "trimmed": least_alone(kind, normalised, multipliers, group, basis, "rule 2"),
+               "noise": least_for_noise(kind, normalised, multipliers, group, basis, scan)}
+        if sorted(least.keys()) != sorted(own):
+            findings.fail(f"{where}: least_m holds {', '.join(least.keys())}, not {', '.join(own)}")
         for name, value in own.items():
             if least[name].integer() != value:
                 findings.fail(f"{where}: least_m.{name} is {least[name].value}, own "
                               f"{value if value else f'not reached by m = {m}'}")
-        recorded = {output: least["noise_by_output"][output].integer() for output in least["noise_by_output"].keys()}
-        if recorded != by_output:
-            findings.fail(f"{where}: least_m.noise_by_output is {recorded}, own {by_output}")
         reasons = [reason for reason in ("smallest", "trimmed", "noise") if own[reason] == m]
         listed = [item.text() for item in record["set_by"].elements()]
         if listed != reasons:
@@ -1981,6 +2061,9 @@ def check_noise(label, found, kind, noise, findings):
     for output, figures in noise.items():
         where = f"{label}, noise at {output}"
         record = found[output]
+        sets = record["sets_multiplier"].boolean()
+        if sets != (output == SECTION_OUTPUT[kind]):
+            findings.fail(f"{where}: sets_multiplier is {json.dumps(sets)}, rule 3 holds {SECTION_OUTPUT[kind]} alone")
         rms = 1e6 * math.sqrt(figures["power"])
         value = record["rms_uv"].number()
         if value <= 0:
@@ -2077,12 +2160,110 @@ def check_targets(label, found, kind, farads, basis, findings):
                           f"not within {tolerance_text('target')}")
 
 
+def check_next_section(label, found, sizing_next, found_next, basis, findings, grid):
+    """The next section that a section names, against the sizing result's and, in a
+    quantised result, the file's own; returns its kind and drawn capacitances in fF, or
+    None where it cannot be drawn."""
+    if sizing_next is None:
+        if not found.null:
+            findings.fail(f"{label}: next_section is not null, the section is the last of the best assignment")
+        return None
+    wanted = section_key(sizing_next)
+    if found.null:
+        findings.fail(f"{label}: next_section is null, {wanted} follows it in the best assignment")
+        return None
+    where = f"{label}, next_section"
+    for key in ("position", "kind", "zero", "pole"):
+        value = found[key].integer() if key == "position" else found[key].text()
+        if value != sizing_next[key]:
+            findings.fail(f"{where}: {key} is {value}, {wanted} of kind {sizing_next['kind']} follows in the best "
+                          f"assignment")
+            return None
+
+    kind, normalised = sizing_next["kind"], sizing_next["capacitors"]
+    groups = present_groups(kind, normalised)
+    multipliers_field = found["multipliers"]
+    if sorted(multipliers_field.keys()) != sorted(groups):
+        findings.fail(f"{where}: multipliers are given for groups {', '.join(multipliers_field.keys())}, "
+                      f"{wanted} has groups {', '.join(groups)}")
+        return None
+    multipliers = {group: multipliers_field[group].integer() for group in groups}
+    if any(m < 1 for m in multipliers.values()):
+        findings.fail(f"{where}: multipliers {multipliers} must be at least 1")
+        return None
+    if found_next is not None:
+        drawn_at = {group: found_next["multipliers"][group].value for group in found_next["multipliers"].keys()}
+        if drawn_at != multipliers:
+            findings.fail(f"{where}: multipliers are {multipliers}, {wanted} of this file is drawn at {drawn_at}")
+
+    # least multipliers
+    drawings = draw_section(kind, normalised, multipliers, basis.model, basis.unit_size)
+    noise = section_noise(kind, section_farads(normalised, drawings, basis.model, basis.unit_size, "typical"), grid)
+    low = rule_3_text(kind, noise)
+    if low:
+        findings.fail(f"{where}: with {multipliers_text(multipliers)} the next section breaks {low}")
+    for group in groups:
+        for message in least_faults(where, kind, normalised, multipliers, group, basis, grid):
+            findings.fail(message)
+
+    # input capacitors
+    ff = typical_ff(drawings, basis)
+    own = input_ff(kind, ff)
+    recorded = found["input_ff"]
+    if sorted(recorded.keys()) != sorted(own):
+        findings.fail(f"{where}: input_ff holds {' '.join(recorded.keys()) or 'nothing'}, the inputs of {wanted} "
+                      f"are {' '.join(own) or 'none'}")
+    else:
+        for name, value in own.items():
+            if not agrees("drawn", recorded[name].number(), value):
+                findings.fail(f"{where}: input_ff.{name} is {relative_text(recorded[name].value, value)}, "
+                              f"not within {tolerance_text('drawn')}")
+    return kind, ff
+
+
+def check_networks(label, found, own, findings):
+    if sorted(found.keys()) != sorted(own):
+        findings.fail(f"{label}: networks holds op-amps {', '.join(found.keys())}, the section has "
+                      f"{', '.join(own)}")
+        return
+    for opamp, figures in own.items():
+        record = found[opamp]
+        if sorted(record.keys()) != sorted(("output",) + PHASES):
+            findings.fail(f"{label}, op-amp {opamp}: holds {', '.join(record.keys())}, not output, "
+                          f"{', '.join(PHASES)}")
+        if record["output"].text() != figures["output"]:
+            findings.fail(f"{label}, op-amp {opamp}: output is {record['output'].value}, own {figures['output']}")
+        for phase in PHASES:
+            where = f"{label}, op-amp {opamp}, {phase}"
+            block, mine = record[phase], figures[phase]
+            if block["role"].text() != mine["role"]:
+                findings.fail(f"{where}: role is {block['role'].value}, own {mine['role']}")
+            value = block["feedback_factor"].number()
+            if not agrees("feedback", value, mine["feedback_factor"]):
+                findings.fail(f"{where}: feedback_factor is {relative_text(value, mine['feedback_factor'])}, "
+                              f"not within {tolerance_text('feedback')}")
+            load = block["load"]
+            values = {name: load[name].number() for name in load.keys()}
+            if sorted(values) != sorted(mine["load"]):
+                findings.fail(f"{where}: load holds {' '.join(values) or 'nothing'}, own "
+                              f"{' '.join(mine['load']) or 'nothing'}")
+            else:
+                for name, reference in mine["load"].items():
+                    if not agrees("drawn", values[name], reference):
+                        findings.fail(f"{where}: load.{name} is {relative_text(values[name], reference)}, "
+                                      f"not within {tolerance_text('drawn')}")
+            value = block["load_ff"].number()
+            if not agrees("drawn", value, mine["load_ff"]):
+                findings.fail(f"{where}: load_ff is {relative_text(value, mine['load_ff'])}, "
+                              f"not within {tolerance_text('drawn')}")
+
+
 def check_sections(pairs, basis, findings):
-    """Each (label, found, sizing section); returns the noise differences by label."""
+    """Each (label, found, sizing section, following); returns the noise differences by label."""
     differences = {}
-    for label, found, sizing_section in pairs:
+    for label, found, sizing_section, following in pairs:
         try:
-            differences[label] = check_quantised_section(label, found, sizing_section, basis, findings,
+            differences[label] = check_quantised_section(label, found, sizing_section, following, basis, findings,
                                                          noise_grid(NOISE_INTERVALS))
         except InputError as error:
             findings.problems.append(str(error))
@@ -2126,7 +2307,9 @@ def check_quantised_file(path, description, sizing, kit, unit_row):
             findings.fail(f"forms.{form}.sections holds {len(sections)} sections, the best assignment "
                           f"{len(best['sections'])}")
             continue
-        pairs.extend((f"form {form}, {section_key(own)}", found, own) for found, own in zip(sections, best["sections"]))
+        following = list(zip(best["sections"][1:], sections[1:])) + [(None, None)]
+        pairs.extend((f"form {form}, {section_key(own)}", found, own, after)
+                     for found, own, after in zip(sections, best["sections"], following))
         units = sum(found["area"]["units"].number() for found in sections)
         if block["units"].number() != units:
             findings.fail(f"forms.{form}.units is {number_text(block['units'].value)}, its sections take "
@@ -2152,13 +2335,16 @@ def check_table_file(path, description, sizing, kit, unit_row):
     basis = check_basis(top, description, kit, unit_row, findings)
     found = top["section"]
     pair = (found["zero"].text(), found["pole"].text())
-    own = next((section for section in sizing["forms"][form]["best"]["sections"]
-                if (section["zero"], section["pole"]) == pair), None)
-    if own is None:
+    sections = sizing["forms"][form]["best"]["sections"]
+    index = next((index for index, section in enumerate(sections)
+                  if (section["zero"], section["pole"]) == pair), None)
+    if index is None:
         findings.fail(f"section {pair[0]}/{pair[1]} is not in the sizing result's best assignment of form {form}")
         return findings, "no section"
+    own = sections[index]
+    sizing_next = sections[index + 1] if index + 1 < len(sections) else None
     label = f"form {form}, {section_key(own)}"
-    differences = check_sections([(label, found, own)], basis, findings)
+    differences = check_sections([(label, found, own, (sizing_next, None))], basis, findings)
     figures = "; ".join(f"{output} rms {rms_db:+.2e} dB, dynamic range {range_db:+.2e} dB"
                         for output, (rms_db, range_db) in differences.get(label, {}).items())
     return findings, f"{label}, kT/C against own: {figures or 'not compared'}"

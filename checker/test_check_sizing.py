@@ -340,17 +340,23 @@ def test_generic_takes_nearest_zero_and_orders_by_radius(tmp_path, zeros):
 
 @pytest.fixture(scope="session")
 def quantised(sizing_path):
-    """The quantised lpf5 and the table of the last biquad of its form A."""
+    """The quantised lpf5, the table of the last biquad of its form A and the table of its
+    first biquad that another section follows."""
     directory = sizing_path.parent
     result = json.loads(sizing_path.read_text())
-    last = [section for section in result["forms"]["A"]["best"]["sections"] if section["kind"] == "biquad"][-1]
-    wanted = f"A:{last['zero']}/{last['pole']}"
-    table = directory / "table.json"
-    for command in (["sizing/quantise", str(sizing_path), str(directory)],
-                    ["sizing/quantise", "--section", wanted, str(sizing_path), str(table)]):
+    sections = result["forms"]["A"]["best"]["sections"]
+    last = [section for section in sections if section["kind"] == "biquad"][-1]
+    middle = next(section for section in sections[:-1] if section["kind"] == "biquad")
+    table, middle_table = directory / "table.json", directory / "middle.json"
+    commands = [["sizing/quantise", str(sizing_path), str(directory)]]
+    for section, path in ((last, table), (middle, middle_table)):
+        commands.append(["sizing/quantise", "--section", f"A:{section['zero']}/{section['pole']}",
+                         str(sizing_path), str(path)])
+    for command in commands:
         process = subprocess.run(["tclsh"] + command, cwd=ROOT, capture_output=True, text=True, timeout=600)
         assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
-    return {"result": directory / "lpf5.quantised.json", "table": table, "section": last}
+    return {"result": directory / "lpf5.quantised.json", "table": table, "section": last,
+            "middle_table": middle_table, "middle": middle, "next": sections[middle["position"]]}
 
 
 @pytest.fixture(scope="session")
@@ -363,8 +369,8 @@ def held(tool_result):
 
 @pytest.fixture
 def planted_table(quantised, held, tmp_path):
-    def check(change):
-        table = json.loads(quantised["table"].read_text())
+    def check(change, which="table"):
+        table = json.loads(quantised[which].read_text())
         change(table["section"])
         path = tmp_path / "table.json"
         path.write_text(json.dumps(table))
@@ -373,8 +379,8 @@ def planted_table(quantised, held, tmp_path):
     return check
 
 
-def label_of(quantised):
-    section = quantised["section"]
+def label_of(quantised, which="section"):
+    section = quantised[which]
     return f"form A, section {section['position']} ({section['zero']}/{section['pole']})"
 
 
@@ -458,16 +464,36 @@ def test_target_changed(planted_table):
     assert "targets.v1 is" in planted_table(change)
 
 
+def basis_of(kit, unit_size):
+    return check_sizing.Basis(kit, unit_size, {corner: kit.capacitance(corner, *unit_size)
+                                               for corner in check_sizing.CAP_CORNERS})
+
+
+def response_record(value, design):
+    shift_abs, shift_pct = check_sizing.shift_of(design, value)
+    return {"value": value, "shift_abs": shift_abs, "shift_pct": shift_pct}
+
+
+def rewrite_networks(section, drawings, basis):
+    following = section["next_section"]
+    if following is not None:
+        following = (following["kind"], following["input_ff"])
+    section["networks"] = check_sizing.section_networks(section["kind"], check_sizing.typical_ff(drawings, basis),
+                                                        following)
+
+
 def redraw(section, normalised, group, m, kit, unit_size):
-    """The section with one group's multiplier set to m, its capacitors and noise drawn
-    again with the checker's own code, as the tool would write them."""
+    """The section with one group's multiplier set to m, every figure drawn again with the
+    checker's own code and written as the tool would write it."""
+    kind = section["kind"]
+    basis = basis_of(kit, unit_size)
+    unit = basis.unit_farads
     multipliers = {key: int(value) for key, value in section["multipliers"].items()}
     multipliers[group] = m
-    section["multipliers"][group] = m
-    section["groups"][group]["m"] = m
-    kind = section["kind"]
+    section["multipliers"] = dict(multipliers)
     drawings = check_sizing.draw_section(kind, normalised, multipliers, kit, unit_size)
-    unit = {corner: kit.capacitance(corner, *unit_size) for corner in check_sizing.CAP_CORNERS}
+
+    # capacitors
     for name, drawing in drawings.items():
         item = section["capacitors"][name]
         item["units"] = multipliers[check_sizing.group_of(kind, name)] * normalised[name]
@@ -483,13 +509,61 @@ def redraw(section, normalised, group, m, kit, unit_size):
         if drawing.kind:
             item["rounding"] = {"kind": drawing.kind, "fraction": drawing.fraction,
                                 "error_units": drawn["typical"] / unit["typical"] - item["units"]}
-    farads = check_sizing.section_farads(normalised, drawings, kit, unit_size, "typical")
-    noise = check_sizing.section_noise(kind, farads, check_sizing.noise_grid(check_sizing.NOISE_INTERVALS))
+    farads = {corner: check_sizing.section_farads(normalised, drawings, kit, unit_size, corner) for corner in unit}
+
+    # groups
+    scan = check_sizing.noise_grid(check_sizing.SCAN_INTERVALS)
+    for number, names in check_sizing.present_groups(kind, normalised).items():
+        record = section["groups"][number]
+        own = multipliers[number]
+        smallest = check_sizing.least_capacitor({name: own * normalised[name] for name in names})
+        fewest = check_sizing.fewest_whole_under_trim({name: drawings[name] for name in names})
+        least = {"smallest": check_sizing.least_alone(kind, normalised, multipliers, number, basis, "rule 1"),
+                 "trimmed": check_sizing.least_alone(kind, normalised, multipliers, number, basis, "rule 2"),
+                 "noise": check_sizing.least_for_noise(kind, normalised, multipliers, number, basis, scan)}
+        # the tool writes no table where a group's own m misses rule 3, so the old figure stays
+        if least["noise"] is None:
+            least["noise"] = record["least_m"]["noise"]
+        record.update({"m": own, "least_m": least,
+                       "set_by": [reason for reason, value in least.items() if value == own],
+                       "smallest": {"capacitor": smallest[0], "units": smallest[1]},
+                       "least_whole_with_trim": fewest and {"capacitor": fewest[0], "whole": fewest[1]},
+                       "units": sum(drawings[name].whole + (1 if drawings[name].trim else 0) for name in names)})
+
+    # noise
+    noise = check_sizing.section_noise(kind, farads["typical"], check_sizing.noise_grid(check_sizing.NOISE_INTERVALS))
     for output, figures in noise.items():
         section["noise"][output] = {"rms_uv": 1e6 * math.sqrt(figures["power"]),
                                     "dynamic_range_db": figures["dynamic_range_db"],
                                     "shares_uv": {name: 1e6 * math.sqrt(power)
-                                                  for name, power in figures["shares"].items()}}
+                                                  for name, power in figures["shares"].items()},
+                                    "sets_multiplier": output == check_sizing.SECTION_OUTPUT[kind]}
+
+    # response, targets, area and networks
+    design = check_sizing.section_roots(kind, normalised)
+    rounded = check_sizing.section_roots(kind, check_sizing.rounded_units(kind, normalised, multipliers))
+    for corner in unit:
+        for family, figures in (("drawn", check_sizing.section_roots(kind, farads[corner])), ("rounded", rounded)):
+            section["response"][family][corner] = {name: response_record(value, design[name])
+                                                   for name, value in figures.items()}
+    numerators, denominator = check_sizing.section_transfer(
+        kind, {name: value / unit["typical"] for name, value in farads["typical"].items()})
+    section["targets"] = {output: check_sizing.response_peak([numerators[output]], [denominator])
+                          for output in check_sizing.OUTPUTS[kind]}
+    section["area"]["units"] = sum(drawing.whole + (1 if drawing.trim else 0) for drawing in drawings.values())
+    rewrite_networks(section, drawings, basis)
+
+
+def redraw_next(section, normalised, following, multipliers, kit, unit_size):
+    """The next section that a section names drawn again at the given multipliers, with the
+    section's output loads to match."""
+    basis = basis_of(kit, unit_size)
+    kind = following["kind"]
+    drawings = check_sizing.draw_section(kind, following["capacitors"], multipliers, kit, unit_size)
+    section["next_section"]["multipliers"] = dict(multipliers)
+    section["next_section"]["input_ff"] = check_sizing.input_ff(kind, check_sizing.typical_ff(drawings, basis))
+    own = {key: int(value) for key, value in section["multipliers"].items()}
+    rewrite_networks(section, check_sizing.draw_section(section["kind"], normalised, own, kit, unit_size), basis)
 
 
 @pytest.mark.parametrize("group", ("1", "2"))
@@ -508,6 +582,239 @@ def test_multiplier_raised_is_not_least(planted_table, quantised, held):
     output = planted_table(lambda section: redraw(section, quantised["section"]["capacitors"], "1", m + 1,
                                                   held[2], held[3]))
     assert f"group 1: m = {m + 1} is not the least, m = {m} meets rules 1, 2 and 3" in output, output
+
+
+def test_redrawn_at_own_multipliers_passes(planted_table, quantised, held):
+    table = json.loads(quantised["table"].read_text())
+    m = table["section"]["multipliers"]["2"]
+    assert planted_table(lambda section: redraw(section, quantised["section"]["capacitors"], "2", m,
+                                                held[2], held[3])) == ""
+
+
+# rule 3 holds vout alone
+
+@pytest.mark.parametrize("v1_db", (40.0, 80.0))
+@pytest.mark.parametrize("vout_db, meets", ((61.0, True), (61.0 - 1e-9, False)))
+def test_rule_3_limit_at_vout(v1_db, vout_db, meets):
+    noise = {"v1": {"dynamic_range_db": v1_db}, "vout": {"dynamic_range_db": vout_db}}
+    assert check_sizing.meets_rule_3("biquad", noise) is meets
+    assert (check_sizing.rule_3_text("biquad", noise) is None) is meets
+    assert check_sizing.meets_rule_3("first_order", {"vout": {"dynamic_range_db": vout_db}}) is meets
+
+
+def test_v1_multiplier_is_not_least(planted_table, quantised, held):
+    """The last biquad of form A drawn at the group 1 multiplier that 61 dB at v1 would need."""
+    table = json.loads(quantised["table"].read_text())["section"]
+    normalised = quantised["section"]["capacitors"]
+    multipliers = {key: int(value) for key, value in table["multipliers"].items()}
+    assert table["noise"]["v1"]["dynamic_range_db"] < 61.0 <= table["noise"]["vout"]["dynamic_range_db"]
+    grid = check_sizing.noise_grid(check_sizing.NOISE_INTERVALS)
+    for m in range(multipliers["1"], 4 * multipliers["1"]):
+        drawings = check_sizing.draw_section("biquad", normalised, dict(multipliers, **{"1": m}), held[2], held[3])
+        farads = check_sizing.section_farads(normalised, drawings, held[2], held[3], "typical")
+        if check_sizing.section_noise("biquad", farads, grid)["v1"]["dynamic_range_db"] >= 61.0:
+            break
+    assert m > multipliers["1"] + 1
+    output = planted_table(lambda section: redraw(section, normalised, "1", m, held[2], held[3]))
+    assert output.splitlines() == [f"{label_of(quantised)}, group 1: m = {m} is not the least, m = {m - 1} meets "
+                                   f"rules 1, 2 and 3 with group 2 at m = {multipliers['2']}"], output
+
+
+def test_sets_multiplier_swapped(planted_table, quantised):
+    def change(section):
+        section["noise"]["v1"]["sets_multiplier"] = True
+        section["noise"]["vout"]["sets_multiplier"] = False
+    output = planted_table(change)
+    for output_name, value in (("v1", "true"), ("vout", "false")):
+        assert f"{label_of(quantised)}, noise at {output_name}: sets_multiplier is {value}, rule 3 holds vout " \
+               f"alone" in output, output
+
+
+def test_noise_by_output_left_in(planted_table):
+    def change(section):
+        section["groups"]["1"]["least_m"]["noise_by_output"] = {"v1": 1, "vout": 1}
+    assert "group 1: least_m holds smallest, trimmed, noise, noise_by_output" in planted_table(change)
+
+
+@pytest.mark.parametrize("path", (("noise", "vout", "sets_multiplier"), ("networks",), ("next_section",),
+                                  ("networks", "2", "phi1", "load_ff"), ("next_section", "input_ff")))
+def test_missing_network_field(sizing_path, quantised, tmp_path, path):
+    table = json.loads(quantised["middle_table"].read_text())
+    record = table["section"]
+    for key in path[:-1]:
+        record = record[key]
+    del record[path[-1]]
+    target = tmp_path / "middle.json"
+    target.write_text(json.dumps(table))
+    code, output = run_quantised(sizing_path, "--table", target)
+    assert code == 2 and f"{target}: section.{'.'.join(path)} is missing" in output, output
+
+
+@pytest.mark.parametrize("path, value, words", (
+    (("noise", "v1", "sets_multiplier"), "true", "not true or false"),
+    (("noise", "vout", "sets_multiplier"), 1, "not true or false"),
+    (("networks", "2", "phi1", "feedback_factor"), "0.6", "not a number"),
+    (("networks", "2", "phi2", "load", "C11"), None, "not a number"),
+    (("networks", "1", "phi2", "role"), 2, "not a string"),
+    (("next_section", "multipliers", "1"), 8.5, "not an integer"),
+    (("next_section", "input_ff", "C13"), [424.36], "not a number"),
+))
+def test_garbled_network_field(sizing_path, quantised, tmp_path, path, value, words):
+    table = json.loads(quantised["middle_table"].read_text())
+    record = table["section"]
+    for key in path[:-1]:
+        record = record[key]
+    record[path[-1]] = value
+    target = tmp_path / "middle.json"
+    target.write_text(json.dumps(table))
+    code, output = run_quantised(sizing_path, "--table", target)
+    assert code == 2 and f"section.{'.'.join(path)} is {json.dumps(value)}" in output and words in output, output
+
+
+# op-amp networks
+
+def own_networks(quantised, held, which):
+    """The checker's own networks of a table's section, drawn at the table's multipliers."""
+    section = json.loads(quantised[which].read_text())["section"]
+    basis = basis_of(held[2], held[3])
+    sizing_section = quantised["section" if which == "table" else "middle"]
+    multipliers = {key: int(value) for key, value in section["multipliers"].items()}
+    drawings = check_sizing.draw_section(section["kind"], sizing_section["capacitors"], multipliers,
+                                         held[2], held[3])
+    following = section["next_section"] and (section["next_section"]["kind"], section["next_section"]["input_ff"])
+    return check_sizing.section_networks(section["kind"], check_sizing.typical_ff(drawings, basis), following)
+
+
+def leaves(value, path=()):
+    if isinstance(value, dict):
+        return {key: leaf for name, item in value.items() for key, leaf in leaves(item, path + (name,)).items()}
+    return {path: value}
+
+
+@pytest.mark.parametrize("step, fails", ((1.01, True), (-1.01, True), (0.99, False), (-0.99, False)))
+def test_feedback_factor_at_its_tolerance(planted_table, quantised, held, step, fails):
+    own = own_networks(quantised, held, "middle_table")["2"]["phi1"]["feedback_factor"]
+    tolerance = check_sizing.TOLERANCES["feedback"][1]
+
+    def change(section):
+        section["networks"]["2"]["phi1"]["feedback_factor"] = own * (1.0 + step * tolerance)
+    output = planted_table(change, "middle_table")
+    if fails:
+        assert output.startswith(f"{label_of(quantised, 'middle')}, op-amp 2, phi1: feedback_factor is") and \
+            "not within 1e-9 relative" in output and len(output.splitlines()) == 1, output
+    else:
+        assert output == ""
+
+
+def test_networks_pass_unchanged(planted_table, quantised, held):
+    assert planted_table(lambda section: None, "middle_table") == ""
+    table = json.loads(quantised["middle_table"].read_text())["section"]
+    found, own = leaves(table["networks"]), leaves(own_networks(quantised, held, "middle_table"))
+    assert found == pytest.approx(own, rel=1e-12)
+    assert any(name.startswith("next.") for name in table["networks"]["2"]["phi2"]["load"])
+
+
+@pytest.mark.parametrize("case", ("removed", "added", "changed", "total", "role", "output"))
+def test_network_changed(planted_table, quantised, case):
+    def change(section):
+        network = section["networks"]["2"]
+        if case == "removed":
+            del network["phi2"]["load"]["next.C23"]
+        elif case == "added":
+            network["phi2"]["load"]["C23"] = section["capacitors"]["C23"]["drawn"]["typical"]["ff"]
+        elif case == "changed":
+            network["phi1"]["load"]["C21"] *= 1.0 + 2e-9
+        elif case == "total":
+            network["phi2"]["load_ff"] *= 1.0 - 2e-9
+        elif case == "role":
+            network["phi2"]["role"] = "integrates"
+        else:
+            network["output"] = "v1"
+    expected = {"removed": "op-amp 2, phi2: load holds C11 next.C13, own C11 next.C13 next.C23",
+                "added": "op-amp 2, phi2: load holds C11 next.C13 next.C23 C23, own C11 next.C13 next.C23",
+                "changed": "op-amp 2, phi1: load.C21 is",
+                "total": "op-amp 2, phi2: load_ff is",
+                "role": "op-amp 2, phi2: role is integrates, own holds",
+                "output": "op-amp 2: output is v1, own vout"}[case]
+    output = planted_table(change, "middle_table")
+    assert output.splitlines() == [line for line in output.splitlines() if expected in line] and \
+        output.startswith(f"{label_of(quantised, 'middle')}, {expected}"), output
+
+
+def test_networks_of_another_kind(planted_table, quantised):
+    def change(section):
+        del section["networks"]["2"]
+    assert f"{label_of(quantised, 'middle')}: networks holds op-amps 1, the section has 1, 2" in \
+        planted_table(change, "middle_table")
+
+
+def test_next_section_null_where_one_follows(planted_table, quantised):
+    following = quantised["next"]
+
+    def change(section):
+        section["next_section"] = None
+    output = planted_table(change, "middle_table")
+    assert f"{label_of(quantised, 'middle')}: next_section is null, section {following['position']} " \
+           f"({following['zero']}/{following['pole']}) follows it in the best assignment" in output, output
+
+
+def test_next_section_on_the_last(planted_table, quantised):
+    middle = json.loads(quantised["middle_table"].read_text())["section"]
+
+    def change(section):
+        section["next_section"] = middle["next_section"]
+    output = planted_table(change)
+    assert f"{label_of(quantised)}: next_section is not null, the section is the last of the best assignment" \
+        in output, output
+
+
+def test_next_section_names_another(planted_table, quantised, tool_result):
+    other = tool_result["forms"]["A"]["best"]["sections"][0]
+
+    def change(section):
+        section["next_section"].update({key: other[key] for key in ("position", "zero", "pole", "kind")})
+    output = planted_table(change, "middle_table")
+    following = quantised["next"]
+    assert f"{label_of(quantised, 'middle')}, next_section: position is {other['position']}, section " \
+           f"{following['position']} ({following['zero']}/{following['pole']}) of kind biquad follows" in output, output
+
+
+def test_next_multiplier_raised_is_not_least(planted_table, quantised, held):
+    following = quantised["next"]
+    table = json.loads(quantised["middle_table"].read_text())["section"]
+    multipliers = {key: int(value) for key, value in table["next_section"]["multipliers"].items()}
+    raised = dict(multipliers, **{"1": multipliers["1"] + 1})
+    output = planted_table(lambda section: redraw_next(section, quantised["middle"]["capacitors"], following, raised,
+                                                       held[2], held[3]), "middle_table")
+    assert output.splitlines() == [f"{label_of(quantised, 'middle')}, next_section, group 1: m = {raised['1']} is not "
+                                   f"the least, m = {multipliers['1']} meets rules 1, 2 and 3 with group 2 at "
+                                   f"m = {multipliers['2']}"], output
+
+
+def test_next_input_changed(planted_table, quantised):
+    def change(section):
+        section["next_section"]["input_ff"]["C13"] *= 1.0 + 2e-9
+    output = planted_table(change, "middle_table")
+    assert output.startswith(f"{label_of(quantised, 'middle')}, next_section: input_ff.C13 is") and \
+        len(output.splitlines()) == 1, output
+
+
+def test_next_multipliers_differ_in_quantised(quantised, held, tmp_path):
+    result = json.loads(quantised["result"].read_text())
+    middle = quantised["middle"]
+    section = result["forms"]["A"]["sections"][middle["position"] - 1]
+    multipliers = {key: int(value) for key, value in section["next_section"]["multipliers"].items()}
+    raised = dict(multipliers, **{"1": multipliers["1"] + 1})
+    redraw_next(section, middle["capacitors"], quantised["next"], raised, held[2], held[3])
+    path = tmp_path / "lpf5.quantised.json"
+    path.write_text(json.dumps(result))
+    findings, _ = check_sizing.check_quantised_file(str(path), *held)
+    label = f"{label_of(quantised, 'middle')}, next_section"
+    assert findings.messages == [f"{label}: multipliers are {raised}, section {quantised['next']['position']} "
+                                 f"({quantised['next']['zero']}/{quantised['next']['pole']}) of this file is drawn at "
+                                 f"{multipliers}",
+                                 f"{label}, group 1: m = {raised['1']} is not the least, m = {multipliers['1']} meets "
+                                 f"rules 1, 2 and 3 with group 2 at m = {multipliers['2']}"], findings.messages
 
 
 def test_every_quantised_failure_reported(quantised, held, tmp_path):
@@ -695,3 +1002,47 @@ def test_biquad_noise_matches_time_steps():
             sums["vout"] += vout * vout
         for output, total in sums.items():
             assert grid.mean_square(transfers[(source, output)])[0] == pytest.approx(total, rel=1e-9)
+
+
+def test_biquad_networks_of_round_values():
+    # op-amp 1, phi2: C10 / (C10 + C11 + C13) = 1 / 4, load C22 = 2 pF
+    # op-amp 2, phi1: (C20 + C21) / (C20 + C21 + C22 + C23) = 5 / 8, load C21 + next C23 = 1.25 pF
+    # op-amp 2, phi2: C20 / (C20 + C23) = 4 / 5, load C11 + next C13 + next C23 = 2.75 pF
+    # op-amp 1, phi1 has C10 alone on its virtual ground in form A and nothing to charge, and
+    # the next section's C10, C11 and C20 are not on its input
+    ff = {"C10": 1000.0, "C11": 2000.0, "C13": 1000.0, "C20": 4000.0, "C21": 1000.0, "C22": 2000.0, "C23": 1000.0}
+    following = ("biquad", {"C10": 700.0, "C11": 900.0, "C13": 500.0, "C20": 3000.0, "C23": 250.0})
+    networks = check_sizing.section_networks("biquad", ff, following)
+    expected = {
+        "1": {"output": "v1",
+              "phi1": {"role": "holds", "feedback_factor": 1.0, "load": {}, "load_ff": 0.0},
+              "phi2": {"role": "integrates", "feedback_factor": 0.25, "load": {"C22": 2000.0}, "load_ff": 2000.0}},
+        "2": {"output": "vout",
+              "phi1": {"role": "integrates", "feedback_factor": 0.625, "load": {"C21": 1000.0, "next.C23": 250.0},
+                       "load_ff": 1250.0},
+              "phi2": {"role": "holds", "feedback_factor": 0.8,
+                       "load": {"C11": 2000.0, "next.C13": 500.0, "next.C23": 250.0}, "load_ff": 2750.0}},
+    }
+    assert networks == expected
+    assert check_sizing.input_ff(*following) == {"C13": 500.0, "C23": 250.0}
+
+
+@pytest.mark.parametrize("ff, following, expected", (
+    # C1 and C4: phi1 (C0 + C4) / (C0 + C1 + C4) = 1.5 / 3.5 with C4 and next C23 on vout,
+    # phi2 C0 / (C0 + C1) = 1 / 3 with next C13 and C23
+    ({"C0": 1000.0, "C1": 2000.0, "C4": 500.0}, ("biquad", {"C13": 500.0, "C23": 250.0}),
+     {"phi1": (3.0 / 7.0, {"C4": 500.0, "next.C23": 250.0}),
+      "phi2": (1.0 / 3.0, {"next.C13": 500.0, "next.C23": 250.0})}),
+    # C2, C3 and C5, last section: phi1 C0 / (C0 + C2) = 1 / 2 with C5 on vout,
+    # phi2 C0 / (C0 + C3 + C5) = 2 / 7 with nothing
+    ({"C0": 1000.0, "C2": 1000.0, "C3": 1000.0, "C5": 1500.0}, None,
+     {"phi1": (0.5, {"C5": 1500.0}), "phi2": (2.0 / 7.0, {})}),
+))
+def test_first_order_networks_of_round_values(ff, following, expected):
+    networks = check_sizing.section_networks("first_order", ff, following)
+    assert list(networks) == ["1"] and networks["1"]["output"] == "vout"
+    for phase, (factor, load) in expected.items():
+        figures = networks["1"][phase]
+        assert figures["role"] == "integrates"
+        assert figures["feedback_factor"] == pytest.approx(factor, rel=1e-15)
+        assert figures["load"] == load and figures["load_ff"] == pytest.approx(sum(load.values()), rel=1e-15)

@@ -208,8 +208,9 @@ Quantisation
 ``sizing/quantise`` (``doc/sizing.rst``) draws every charge group at an
 integer multiplier by the rules of DR-5 and DR-6, and ``tests/quantise.test``
 holds its noise sum to DR-6's own figures: 1.21 mV and 1.08 mV rms at vout from
-C11 and C13 of the paper's N2/D5 at 53 fF a normalised unit. One finding came
-from its first run.
+C11 and C13 of the paper's N2/D5 at 53 fF a normalised unit. DR-13 came from
+its first run, and DR-14 from a later reading of the plan with numpy models
+of the section. The figures are those of ``make sizing`` at commit 32df440.
 
 .. list-table::
    :header-rows: 1
@@ -221,24 +222,43 @@ from its first run.
      - Fix
      - Covered by
    * - DR-13 kT/C at v1 sets group 1 of N2/D5
-     - The noise rule holds 61 dB at every op-amp output. Op-amp 1's
+     - The noise rule held 61 dB at every op-amp output. Op-amp 1's
        virtual ground reaches v1 with 2.6 times the gain that it has to vout,
-       so v1 is 8.4 dB noisier. Group 1 of N2/D5 needs m = 197 for v1
-       where vout alone needs 22, and group 2 needs 6 where 4 would do. C10
-       becomes 10.45 pF and C11 and C13 18.35 pF each, 6.6 times what the
-       plan's m = 30 gives, and C20 14.2 pF. Op-amp 1 then settles at a feedback factor of
-       0.22 with C22 (3.7 pF) and its feedback network on its output, and
-       op-amp 2 charges C11 in one phase. The op-amp budget (36 uA and
-       48 uA typical) was set for the smaller capacitors.
+       so v1 is 8.4 dB noisier. Group 1 of N2/D5 needed m = 197 for v1
+       where vout alone needs 22, and group 2 needed 6 where 4 would do
+       (1309 units, about 70 pF, with C11 and C13 at 18.35 pF each). The
+       op-amp budget (36 uA and 48 uA typical) was set for the smaller
+       capacitors.
      - high
-     - Open. The committed table follows the rule as written. Holding the
-       rule at vout only would give m = 22 and 4 and still meet the
-       dynamic_range row, which is measured at vout. The choice is left
-       to the op-amp design, whose settling row must be met with the
-       table's capacitors either way.
-     - The quantisation report prints the least m for each output. The
-       op-amps' loop and settling benches read their networks from the
-       committed table.
+     - The rule holds the section's output (vout) only, where the
+       dynamic_range row is measured and the next section samples. The
+       noise at v1 is printed and written with ``sets_multiplier`` false
+       and sets nothing. N2/D5 is now m = 22 and 4, 380 units, with
+       61.02 dB at vout and 52.66 dB at v1, and the committed table is
+       rebuilt from it.
+     - The quantise-n2d5-vout case of ``tests/quantise.test`` (v1 is the
+       noisier output and the multipliers follow vout), the checker, which
+       holds the same rule with its own code and fails a table drawn at
+       the multipliers that v1 would need, and the ``[[rebuilt]]`` entry
+       of the tiles sign-off on the committed table.
+   * - DR-14 the op-amps' networks lacked the section's switched loads
+     - The op-amp plan gave each op-amp its integrating network alone. With
+       each op-amp integrating in a phase of its own, op-amp 1 charges C22
+       (2.46 pF at m = 22 and 4) at a feedback factor of 0.22 in phi2, and
+       op-amp 2 drives C11 (2.05 pF) into op-amp 1's moving virtual ground
+       in the phase where it holds, besides the next section's inputs.
+     - high
+     - ``doc/sizing.rst`` states the phases of both biquad forms, and every
+       quantised table gives each op-amp's feedback factor and switched
+       output load in phi1 and phi2, with the next section's C13 and C23
+       on vout. For N2/D5 these are 0.2216 with 2.459 pF (op-amp 1, phi2)
+       and 0.7830 with 3.936 pF, of which 1.887 pF is the next section's
+       (op-amp 2, phi2). In phi1 op-amp 2 has 0.6559, because C21
+       returns vout to its virtual ground, where the plan gave 0.64.
+     - The quantise-networks cases of ``tests/quantise.test`` against hand
+       calculations, and the checker's own phase table. The loop and
+       settling benches that read these networks are not built yet. They
+       come with the op-amps.
 
 Second review
 -------------

@@ -367,21 +367,112 @@ Each charge group is drawn at m units per normalised unit. The multipliers of a 
 
 1. the smallest capacitor of the group has at least 4 units (m times its normalised value);
 2. every capacitor that carries a trimmed unit has at least 3 whole units;
-3. the kT/C noise of the section at every op-amp output leaves at least 61 dB between a 0.5 V peak sine and the noise integrated from 0 to fs/2, one dB above the dynamic_range row.
+3. the kT/C noise at the section's output (vout of a biquad or of a first-order section) leaves at least 61 dB between a 0.5 V peak sine and the noise integrated from 0 to fs/2, one dB above the dynamic_range row.
+
+Rule 3 holds vout alone because the dynamic_range row is measured there and the next section samples it. The noise on v1 reaches the filter's output only through its transfer to vout, which the vout figure already holds, and the swing of v1 is held by the L-infinity scaling. The noise at v1 is still computed and written, in the report with "(sets no multiplier)" and in the JSON with ``sets_multiplier`` false.
 
 The noise is computed from the charge equations of the section. Every switched capacitor puts a charge of variance kT C on the virtual ground of its op-amp twice a period, once when it samples and once when it is discharged, at 300.15 K. Those are C11 and C13 into op-amp 1 and C21 and C22 into op-amp 2 of a biquad, and C2 to C5 of the first-order section. The unswitched capacitors (C12, C14 and C23) and the integrating ones add none. The output variance is the sum over these capacitors of 2 kT C times the sum of the squared impulse response from that virtual ground to the output, which the tool takes from the steady-state covariance of the charge equations (a discrete Lyapunov equation), with the drawn capacitances at typical. For the paper's N2/D5 assignment at one 53 fF unit per normalised unit this gives 1.21 mV and 1.08 mV rms at vout from C11 and C13, as DR-6 of the design review found.
 
-The noise of each group falls as 1/m, so the rules fix a least m for one group only with the other held. The tool takes the pair with the least total capacitance. Neither multiplier can then be lowered alone, and ``tests/quantise.test`` holds that for a small filter. The report prints every rule's figure and the least m that each rule alone would give, with the noise rule given for each output.
+The noise of each group falls as 1/m, so the rules fix a least m for one group only with the other held. The tool takes the pair with the least total capacitance. Neither multiplier can then be lowered alone, and ``tests/quantise.test`` holds that for a small filter. The report prints every rule's figure and the least m that each rule alone would give.
 
 Trimmed units
 ~~~~~~~~~~~~~
 
 A capacitor of v units is drawn as floor(v) whole units and one trimmed unit for the fraction. The trimmed unit is sized with the model's formula at typical, square where it can be, and otherwise one 0.005 um grid step longer than wide, to come nearest to the fraction. It is at least 1 um wide (capm.1), which is 0.0499 of a unit. A smaller fraction is drawn at 1 x 1 um, or dropped below half of that, and a fraction whose square rounds to the unit's own side is drawn as a whole unit. Each of these roundings is reported with its error in units.
 
+Switch phases and op-amp networks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each op-amp of a biquad integrates in a phase of its own, so neither waits for the other to settle. Op-amp 2 integrates in phi1 and op-amp 1 in phi2. vout changes in phi1 and is held through phi2, and every section of a cascade uses the same assignment, so a section's input changes only in phi1. C22 samples v1 in phi2 and delivers it to op-amp 2 in the next phi1, and C11 takes vout into op-amp 1 in phi2 without delay, which realises eqs. (2a) and (2b). Form A has no C12 and form B no C21, and C14 is zero in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - form
+     - phi1
+     - phi2
+   * - C11
+     - both
+     - both plates to vcm
+     - vout to op-amp 1's virtual ground (delay-free, inverting)
+   * - C12
+     - B
+     - vout to op-amp 1's virtual ground, unswitched
+     - the same
+   * - C13
+     - both
+     - both plates to vcm
+     - vin to op-amp 1's virtual ground (delay-free, inverting)
+   * - C21
+     - A
+     - vout to op-amp 2's virtual ground (damping)
+     - both plates to vcm
+   * - C22
+     - both
+     - sampled plate to vcm, other plate to op-amp 2's virtual ground (delayed, non-inverting)
+     - samples v1 against vcm
+   * - C23
+     - both
+     - vin to op-amp 2's virtual ground, unswitched
+     - the same
+   * - C10, C20
+     - both
+     - integrating
+     - integrating
+
+Each op-amp therefore sees a network in each phase. Its feedback factor is the capacitance from its virtual ground back to its own output over all the capacitance on its virtual ground, without parasitics. Its switched load is every capacitor on its output other than its integrating one, and vout also carries the input capacitors of the next section of the cascade.
+
+.. list-table::
+   :header-rows: 1
+
+   * - op-amp
+     - phase
+     - role
+     - feedback factor
+     - switched load on the output
+   * - 1 (v1)
+     - phi1
+     - holds
+     - C10 / (C10 + C12 + C14)
+     - none
+   * - 1 (v1)
+     - phi2
+     - integrates
+     - C10 / (C10 + C11 + C12 + C13 + C14)
+     - C22
+   * - 2 (vout)
+     - phi1
+     - integrates
+     - (C20 + C21) / (C20 + C21 + C22 + C23)
+     - C21, C12 and the next section's phi1 inputs
+   * - 2 (vout)
+     - phi2
+     - holds
+     - C20 / (C20 + C23)
+     - C11, C12 and the next section's phi2 inputs
+
+.. list-table::
+   :header-rows: 1
+
+   * - next section
+     - on its input in phi1
+     - on its input in phi2
+   * - biquad
+     - C14, C23
+     - C13, C14, C23
+   * - first-order
+     - C1, C2
+     - C1, C3
+
+The first-order section has one op-amp, which integrates in both phases: (C0 + C4) / (C0 + C1 + C2 + C4) with C4, C5 and the next section's phi1 inputs on vout in phi1, and C0 / (C0 + C1 + C3 + C5) with the next section's phi2 inputs in phi2. In form B op-amp 1 also follows the step of vout through C12 in phi1, where it has no switched charge of its own.
+
+Every quantised section gives these figures from the drawn capacitors at typical, in ``networks`` of the JSON (op-amp, phase, role, ``feedback_factor``, ``load`` in fF with the next section's capacitors as ``next.C13`` and the like, and ``load_ff``) and in the report. ``next_section`` names the section that samples vout, with its multipliers and its input capacitors, and is null for the last section, whose vout load beyond its own capacitors is the filter's output. The op-amp and section benches read their networks from the table. ``tests/quantise.test`` holds the figures of a form-A biquad, a form-B biquad before a first-order section, a first-order section and a last section against hand calculations with round capacitances.
+
 N2/D5 of the 9th-order form-A assignment
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``make sizing`` on 2026-12-24.
+The figures below come from ``make sizing`` at commit 32df440 on 2026-12-24, which wrote ``blocks/tables/n2d5_form_a.json``.
 
 .. list-table::
    :header-rows: 1
@@ -397,61 +488,61 @@ The figures below come from ``make sizing`` on 2026-12-24.
    * - C10
      - 1
      - 1.0000
-     - 197.000
-     - 197
+     - 22.000
+     - 22
      - none
-     - 197.0000
-     - 10.4499
+     - 22.0000
+     - 1.1670
    * - C11
      - 1
      - 1.7563
-     - 345.984
-     - 345
-     - 4.960 x 4.955
-     - 345.9836
-     - 18.3527
+     - 38.638
+     - 38
+     - 3.965 x 3.960
+     - 38.6377
+     - 2.0495
    * - C13
      - 1
      - 1.7563
-     - 345.984
-     - 345
-     - 4.960 x 4.955
-     - 345.9836
-     - 18.3527
+     - 38.638
+     - 38
+     - 3.965 x 3.960
+     - 38.6377
+     - 2.0495
    * - C20
      - 2
      - 44.7059
-     - 268.236
-     - 268
-     - 2.350 x 2.350
-     - 268.2356
-     - 14.2286
+     - 178.824
+     - 178
+     - 4.525 x 4.525
+     - 178.8240
+     - 9.4857
    * - C21
      - 2
      - 1.0000
-     - 6.000
-     - 6
+     - 4.000
+     - 4
      - none
-     - 6.0000
-     - 0.3183
+     - 4.0000
+     - 0.2122
    * - C22
      - 2
      - 11.5882
-     - 69.529
-     - 69
-     - 3.595 x 3.600
-     - 69.5295
-     - 3.6882
+     - 46.353
+     - 46
+     - 2.910 x 2.910
+     - 46.3530
+     - 2.4588
    * - C23
      - 2
      - 12.3916
-     - 74.350
-     - 74
-     - 2.895 x 2.895
-     - 74.3496
-     - 3.9439
+     - 49.567
+     - 49
+     - 3.725 x 3.730
+     - 49.5669
+     - 2.6293
 
-Group 1 is drawn at m = 197 and group 2 at m = 6, both set by the noise rule at v1. The plan expected about 30 and 4, from the noise at vout alone. The section's gain from op-amp 1's virtual ground is 2.6 times larger to v1 than to vout, as are its signal gains from the section input (61.23 and 23.38), so v1 is 8.4 dB noisier than vout for the same capacitors. At vout alone the noise rule needs m = 22 in group 1, near the plan's figure, and m = 1 in group 2. At m = 197 and 6 the section has 314.7 uV rms at v1 (61.01 dB) and 120.2 uV at vout (69.37 dB). C11 and C13 give 188 uV each at v1 and C22 gives 161 uV. Group 1 has 889 units (47.2 pF at typical) and group 2 420 units (22.2 pF), 1309 in all, where m = 22 and 4 would draw 380 units with 61.02 dB at vout and 52.66 dB at v1. DR-13 of ``doc/design_review.rst`` states what this does to the op-amps.
+Group 1 is drawn at m = 22, set by the noise rule, and group 2 at m = 4, which both its smallest capacitor (C21) and the noise rule set. Group 1 has 100 units (5.27 pF at typical) and group 2 280 units (14.79 pF), 380 in all. The section has 314.4 uV rms at vout (61.02 dB), of which C11 and C13 give 215 uV each and C22 75 uV. At v1 it has 823.4 uV rms (52.66 dB), which sets no multiplier. The section's gain from op-amp 1's virtual ground is 2.6 times larger to v1 than to vout, as are its signal gains from the section input (61.23 and 23.38), so holding 61 dB at v1 as well would take m = 197 and 6 (1309 units, about 70 pF). DR-13 of ``doc/design_review.rst`` records that rule and its fix.
 
 The poles and zeros are recomputed from the drawn capacitances at each cap corner. Whole units follow the edge term dw while a trimmed unit of another size moves by a different fraction, so the ratios move with the corner. Plain rounding of every capacitor to whole units at the same multipliers is shown beside them. The shifts are in percent of the design figure, with frequencies as fractions of fs.
 
@@ -466,29 +557,67 @@ The poles and zeros are recomputed from the drawn capacitances at each cap corne
      - plain rounding (%)
    * - pole frequency
      - 0.108903
-     - +0.0001
-     - +0.0037
-     - -0.0038
-     - +0.3996
+     - -0.0001
+     - +0.0168
+     - -0.0174
+     - +0.0372
    * - pole Q
      - 30.931278
      - +0.0001
-     - +0.0071
-     - -0.0072
-     - +0.3124
+     - +0.0186
+     - -0.0190
+     - +0.1347
    * - zero frequency
      - 0.221389
-     - +0.0003
-     - -0.0006
-     - +0.0011
-     - +0.6940
+     - -0.0004
+     - +0.0119
+     - -0.0130
+     - -0.4199
 
-The largest shift of the pole frequency is 0.0038% (low cap corner), 532 times inside the +-2% of the peak_frequency row. Plain rounding would move it by 0.40%. The L-infinity targets from the drawn capacitances at typical are 61.2321 (v1) and 23.3796 (vout), and the table holds them for the section benches.
+The largest shift of the pole frequency is 0.0174% (low cap corner), 115 times inside the +-2% of the peak_frequency row. Plain rounding would move it by 0.037%. The L-infinity targets from the drawn capacitances at typical are 61.2319 (v1) and 23.3795 (vout), and the table holds them for the section benches.
+
+The networks of the section, with the next section (N3/D4, drawn at m = 11 and 4) sampling vout with C13 = 0.583 pF and C23 = 1.303 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - op-amp
+     - phase
+     - role
+     - feedback factor
+     - switched load (pF)
+     - load in all (pF)
+   * - 1 (v1)
+     - phi1
+     - holds
+     - 1.0000
+     - none
+     - 0
+   * - 1 (v1)
+     - phi2
+     - integrates
+     - 0.2216
+     - C22 2.459
+     - 2.459
+   * - 2 (vout)
+     - phi1
+     - integrates
+     - 0.6559
+     - C21 0.212, next C23 1.303
+     - 1.516
+   * - 2 (vout)
+     - phi2
+     - holds
+     - 0.7830
+     - C11 2.050, next C13 0.583, next C23 1.303
+     - 3.936
+
+Op-amp 1's feedback factor of 0.2216 and its 2.459 pF in phi2, and op-amp 2's 0.7830 and the 2.050 pF of C11 in phi2, are the figures that the plan expects. In phi1 op-amp 2 has 0.6559, where the plan's 0.64 leaves out C21, which returns vout to op-amp 2's virtual ground in that phase.
 
 Every section
 ~~~~~~~~~~~~~
 
-The area is an estimate for planning only: each group as a near-square array with one ring of dummies, at a pitch of 6.6 um. The tiler sets the real pitch.
+The figures come from the same ``make sizing`` run. The area is an estimate for planning only: each group as a near-square array with one ring of dummies, at a pitch of 6.6 um. The tiler sets the real pitch.
 
 .. list-table::
    :header-rows: 1
@@ -520,9 +649,9 @@ The area is an estimate for planning only: each group as a near-square array wit
    * - 9th-order LPF(N)
      - A
      - N2/D5
-     - 197, 6
-     - 1309
-     - 66.6
+     - 22, 4
+     - 380
+     - 22.0
    * - 9th-order LPF(N)
      - A
      - N3/D4
@@ -533,8 +662,8 @@ The area is an estimate for planning only: each group as a near-square array wit
      - A
      - all
      -
-     - 1600
-     - 88.9
+     - 671
+     - 44.3
    * - 9th-order LPF(N)
      - B
      - N5/D3
@@ -556,9 +685,9 @@ The area is an estimate for planning only: each group as a near-square array wit
    * - 9th-order LPF(N)
      - B
      - N2/D5
-     - 17, 65
-     - 1297
-     - 67.1
+     - 4, 5
+     - 246
+     - 15.4
    * - 9th-order LPF(N)
      - B
      - N3/D4
@@ -569,14 +698,14 @@ The area is an estimate for planning only: each group as a near-square array wit
      - B
      - all
      -
-     - 1542
-     - 87.1
+     - 491
+     - 35.4
    * - 11th-order HPF(N)
      - A
      - N5/D3
-     - 32, 21
-     - 398
-     - 23.0
+     - 28, 18
+     - 346
+     - 20.3
    * - 11th-order HPF(N)
      - A
      - N1/D1
@@ -586,21 +715,21 @@ The area is an estimate for planning only: each group as a near-square array wit
    * - 11th-order HPF(N)
      - A
      - N6/D2
-     - 39, 30
-     - 644
-     - 35.7
+     - 23, 17
+     - 374
+     - 22.3
    * - 11th-order HPF(N)
      - A
      - N4/D6
-     - 1600, 51
-     - 20907
-     - 949.0
+     - 171, 5
+     - 2187
+     - 108.1
    * - 11th-order HPF(N)
      - A
      - N3/D5
-     - 266, 25
-     - 2247
-     - 111.6
+     - 79, 7
+     - 654
+     - 36.4
    * - 11th-order HPF(N)
      - A
      - N2/D4
@@ -611,32 +740,32 @@ The area is an estimate for planning only: each group as a near-square array wit
      - A
      - all
      -
-     - 24704
-     - 1149.5
+     - 4069
+     - 217.2
    * - 11th-order HPF(N)
      - B
      - N6/D2
-     - 27, 20
-     - 605
-     - 33.1
+     - 20, 17
+     - 479
+     - 27.4
    * - 11th-order HPF(N)
      - B
      - N5/D3
-     - 22, 42
-     - 671
-     - 36.8
+     - 10, 21
+     - 319
+     - 19.0
    * - 11th-order HPF(N)
      - B
      - N2/D6
-     - 9, 212
-     - 3734
-     - 178.6
+     - 6, 120
+     - 2318
+     - 115.1
    * - 11th-order HPF(N)
      - B
      - N4/D4
-     - 15, 65
-     - 873
-     - 46.3
+     - 8, 30
+     - 440
+     - 25.4
    * - 11th-order HPF(N)
      - B
      - N3/D5
@@ -653,10 +782,10 @@ The area is an estimate for planning only: each group as a near-square array wit
      - B
      - all
      -
-     - 6800
-     - 344.1
+     - 4473
+     - 236.2
 
-Every drawn pole frequency of both filters lies within 0.13% of design at every cap corner, where plain rounding moves it by up to 6.1%. The noise rule sets group 1 of every section with a pole Q above about 3, and v1 is the output that binds in most of them. The sections around D6 of the 11th-order HPF(N) (r = 0.990) need the largest arrays, up to 20907 units for N4/D6 in form A.
+Every drawn pole frequency of both filters lies within 0.13% of design at every cap corner. The noise rule sets group 1 of every section with a pole Q above about 3. The largest array of the 11th-order HPF(N) is N2/D6 of form B, 2318 units (about 115000 um2 with its rings), and in form A N4/D6 needs 2187. Under the rule that also held v1, N4/D6 of form A needed 20907 units.
 
 Checker
 -------
@@ -676,13 +805,17 @@ Its peaks come from a grid of 2^15 + 1 points and a zoom around every grid maxim
 1. every quantised section matches its section of the sizing result, and m times each normalised capacitor gives its wanted units;
 2. the unit's size is the ``mim_unit`` row of ``cells/library``, and the MIM model of the result equals the one that the checker evaluates from the PDK's own expressions for sky130_fd_pr__cap_mim_m3_1 in the tt, hh and ll libraries;
 3. every drawn capacitance, rebuilt from its whole units and trimmed unit at the three cap corners, equals the result's within 1e-9, with the trimmed unit on the 0.005 um grid, at least 1 um wide and under a whole unit, and any rounding as recorded;
-4. each group meets the three rules, and m - 1 fails one of them with the other group held, by the checker's own drawing of that section;
-5. the kT/C noise at every output, from transfers derived from the charge equations and |G|^2 integrated with the trapezoid rule on 2^20 intervals, agrees within 0.1 dB and meets 61 dB;
+4. each group meets the three rules, with rule 3 judged at vout alone, and m - 1 fails one of them with the other group held, by the checker's own drawing of that section; ``least_m`` holds exactly the least m of each rule alone;
+5. the kT/C noise at every output, from transfers derived from the charge equations and |G|^2 integrated with the trapezoid rule on 2^20 intervals, agrees within 0.1 dB and meets 61 dB at vout, and ``sets_multiplier`` is true for vout and false for v1;
 6. the pole and zero figures from the drawn capacitances at each cap corner and from plain rounding, with np.roots, agree within 1e-6;
 7. the L-infinity targets from the drawn capacitances at typical agree within 1e-6;
-8. the generic script's assignment, paired and ordered with its own code, has the result's total and ratio.
+8. every op-amp's output, role, feedback factor and switched load in each phase follow the checker's own phase table and drawing, with the load names exact and the figures within 1e-9 relative;
+9. ``next_section`` is null exactly for the last section of the best assignment and otherwise names the next one, its multipliers meet the three rules and none can be lowered alone (and in a quantised result equal that section's own), and its input capacitors are the checker's drawing of that section at those multipliers, within 1e-9 relative;
+10. the generic script's assignment, paired and ordered with its own code, has the result's total and ratio.
 
-Every difference in a quantised file is printed on its own line with the file, section, capacitor or group and figure, and the exit is 1. On the results of ``make sizing`` the kT/C figures of the tool and the checker differ by at most 3e-13 dB.
+Every difference in a quantised file is printed on its own line with the file, section, capacitor or group and figure, and the exit is 1. A missing field, or a ``sets_multiplier`` that is not true or false, exits 2. On the results of ``make sizing`` at commit 32df440 the kT/C figures of the tool and the checker differ by at most 3e-13 dB.
+
+Of the checker's own cases, form A N2/D3 of ``tests/cases/lpf5.filter`` has v1 as the noisier output (60.05 dB at v1 and 61.13 dB at vout at m = 8 and 4). Its table redrawn at m = 11, which v1 would need, fails with "m = 11 is not the least, m = 10 meets rules 1, 2 and 3 with group 2 at m = 4". The checker holds only that no multiplier can be lowered alone. The tool takes the pair of least total among those, and a table at another such pair passes the checker.
 
 The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds the two sizing results and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. On a copy with the patch applied, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
 
