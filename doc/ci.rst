@@ -37,5 +37,9 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - tcltest (207, with three ngspice runs of the MIM unit) and pytest (120), eleven leaf cells drawn, both filters sized, quantised and checked with the N2/D5 table, tiles sign-off as above with the N2/D5 table rebuilt, pair sigma
      - 188.9
      - 201.4
+   * - 2026-12-24
+     - commit 278ea2f: tcltest (213) and pytest (163), the checker on one BLAS thread, both filters sized, quantised and checked with the N2/D5 table at m = 22 and 4 and every op-amp network, tiles sign-off and pair sigma as above
+     - 255.0
+     - 242.5
 
 tcl, tcllib, numpy and pytest were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.

@@ -467,7 +467,7 @@ Each op-amp therefore sees a network in each phase. Its feedback factor is the c
 
 The first-order section has one op-amp, which integrates in both phases: (C0 + C4) / (C0 + C1 + C2 + C4) with C4, C5 and the next section's phi1 inputs on vout in phi1, and C0 / (C0 + C1 + C3 + C5) with the next section's phi2 inputs in phi2. In form B op-amp 1 also follows the step of vout through C12 in phi1, where it has no switched charge of its own.
 
-Every quantised section gives these figures from the drawn capacitors at typical, in ``networks`` of the JSON (op-amp, phase, role, ``feedback_factor``, ``load`` in fF with the next section's capacitors as ``next.C13`` and the like, and ``load_ff``) and in the report. ``next_section`` names the section that samples vout, with its multipliers and its input capacitors, and is null for the last section, whose vout load beyond its own capacitors is the filter's output. The op-amp and section benches read their networks from the table. ``tests/quantise.test`` holds the figures of a form-A biquad, a form-B biquad before a first-order section, a first-order section and a last section against hand calculations with round capacitances.
+Every quantised section gives these figures from the drawn capacitors at typical, in ``networks`` of the JSON (op-amp, phase, role, ``feedback_factor``, ``load`` in fF with the next section's capacitors as ``next.C13`` and the like, and ``load_ff``) and in the report. ``next_section`` names the section that samples vout, with its multipliers and its input capacitors, and is null for the last section, whose vout load beyond its own capacitors is the filter's output. The op-amp and section benches, which are not built yet, will read their networks from the table. ``tests/quantise.test`` holds the figures of a form-A biquad, a form-B biquad before a first-order section, a first-order section and a last section against hand calculations with round capacitances.
 
 N2/D5 of the 9th-order form-A assignment
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
