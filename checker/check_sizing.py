@@ -1456,6 +1456,8 @@ def fewest_whole_under_trim(drawings):
 NOISE_INTERVALS = 2 ** 20
 # the least multipliers for noise are scanned on a coarser grid; the halving test still holds
 SCAN_INTERVALS = 2 ** 12
+# a scanned dynamic range this far under the limit or less is decided on the full grid
+SCAN_MARGIN_DB = 1e-3
 LARGEST_MULTIPLIER = 100000
 SWITCHED = {"biquad": {"C11": 0, "C13": 0, "C21": 1, "C22": 1},
             "first_order": {"C2": 0, "C3": 0, "C4": 0, "C5": 0}}
@@ -1495,6 +1497,23 @@ def charge_transfers(kind, c, delay):
             (1, "v1"): -first_feedback / determinant, (1, "vout"): c["C10"] * difference / determinant}
 
 
+class NotConverged(ValueError):
+    pass
+
+
+def scanned_noise(kind, farads):
+    """section_noise on the coarsest grid, from SCAN_INTERVALS up by factors of 4 to
+    NOISE_INTERVALS, on which every integral converges; a sharp pole needs a finer one."""
+    intervals = SCAN_INTERVALS
+    while True:
+        try:
+            return section_noise(kind, farads, noise_grid(intervals))
+        except NotConverged:
+            if intervals >= NOISE_INTERVALS:
+                raise
+            intervals *= 4
+
+
 def section_noise(kind, farads, grid):
     """Noise power and the share of every switched capacitor at each output, in V^2."""
     kt = BOLTZMANN * QUANTISE_RULES["temperature_k"]
@@ -1503,7 +1522,7 @@ def section_noise(kind, farads, grid):
     for key, transfer in transfers.items():
         fine, coarse = grid.mean_square(transfer)
         if not (np.isfinite(fine) and abs(fine - coarse) <= TOLERANCES["convergence"][1] * fine):
-            raise ValueError(f"the noise integral of {key} did not converge on {grid.intervals} intervals "
+            raise NotConverged(f"the noise integral of {key} did not converge on {grid.intervals} intervals "
                              f"({fine:.6e} against {coarse:.6e} on half of them)")
         gains[key] = fine
     noise = {}
@@ -1815,7 +1834,9 @@ def check_quantised_section(label, found, sizing_section, following, basis, find
     low = rule_3_text(kind, noise)
     if low:
         findings.fail(f"{label}: with {multipliers_text(multipliers)} the section breaks {low}")
-    check_groups(label, found["groups"], kind, normalised, multipliers, drawings, basis, findings)
+    if not check_groups(label, found["groups"], kind, normalised, multipliers, drawings, basis, findings) and not low:
+        for message in least_total_faults(label, kind, normalised, multipliers, basis, grid):
+            findings.fail(message)
     differences = check_noise(label, found["noise"], kind, noise, findings)
     check_response(label, found["response"], kind, normalised, multipliers, farads, findings)
     check_targets(label, found["targets"], kind, farads["typical"], basis, findings)
@@ -1961,13 +1982,13 @@ def rules_broken(kind, normalised, multipliers, group, basis, grid):
     return broken
 
 
-def least_for_noise(kind, normalised, multipliers, group, basis, grid):
-    """Least m of one group for rule 3, the other group held; None if the group's own m
-    does not reach it."""
+def least_for_noise(kind, normalised, multipliers, group, basis):
+    """Least m of one group for rule 3, the other group held, scanned on the coarsest grid
+    that converges; None if the group's own m does not reach it."""
     for m in range(1, multipliers[group] + 1):
         trial = dict(multipliers, **{group: m})
         drawings = draw_section(kind, normalised, trial, basis.model, basis.unit_size)
-        noise = section_noise(kind, section_farads(normalised, drawings, basis.model, basis.unit_size, "typical"), grid)
+        noise = scanned_noise(kind, section_farads(normalised, drawings, basis.model, basis.unit_size, "typical"))
         if meets_rule_3(kind, noise):
             return m
     return None
@@ -1996,12 +2017,73 @@ def least_faults(label, kind, normalised, multipliers, group, basis, grid):
     return faults
 
 
+def wanted_total(kind, normalised, multipliers):
+    """The section's total in units before rounding, the sum of m times each normalised
+    capacitor: the figure that the tool's choice of multipliers makes least."""
+    return sum(multipliers[group] * normalised[name] for group, names in present_groups(kind, normalised).items()
+               for name in names)
+
+
+def meets_rules(kind, normalised, multipliers, basis, grid):
+    """Whether the section drawn at the multipliers meets rules 1, 2 and 3, rule 3 scanned on
+    the coarse grid and, within SCAN_MARGIN_DB of the limit or above it, decided on grid."""
+    if any(rules_broken(kind, normalised, multipliers, group, basis, None) for group in multipliers):
+        return False
+    drawings = draw_section(kind, normalised, multipliers, basis.model, basis.unit_size)
+    farads = section_farads(normalised, drawings, basis.model, basis.unit_size, "typical")
+    scanned = scanned_noise(kind, farads)[SECTION_OUTPUT[kind]]["dynamic_range_db"]
+    if scanned < QUANTISE_RULES["dynamic_range_db"] - SCAN_MARGIN_DB:
+        return False
+    return meets_rule_3(kind, section_noise(kind, farads, grid))
+
+
+def least_total_below(kind, normalised, multipliers, basis, grid):
+    """The multipliers of least wanted total that meet rules 1, 2 and 3 with a total below
+    that of the given ones, or None. Every multiplier at least its rule-1 floor is tried up
+    to the bound that the total sets; for each choice of the other groups the first group
+    is scanned upward and stops at its first pair that meets the rules, since a larger m
+    only adds to the total."""
+    groups = present_groups(kind, normalised)
+    sums = {group: sum(normalised[name] for name in names) for group, names in groups.items()}
+    limit = wanted_total(kind, normalised, multipliers) - UNIT_SLACK
+    floors = {group: least_alone(kind, normalised, multipliers, group, basis, "rule 1") for group in groups}
+    first, others = list(groups)[0], list(groups)[1:]
+    base = floors[first] * sums[first]
+    ranges = [range(floors[group], max(floors[group], math.ceil((limit - base) / sums[group]))) for group in others]
+    best = None
+    for held in itertools.product(*ranges):
+        trial = dict(zip(others, held))
+        held_total = sum(trial[group] * sums[group] for group in others)
+        m = floors[first]
+        while held_total + m * sums[first] < limit:
+            trial[first] = m
+            if meets_rules(kind, normalised, trial, basis, grid):
+                total = held_total + m * sums[first]
+                if best is None or total < best[0]:
+                    best = (total, {group: trial[group] for group in groups})
+                break
+            m += 1
+    return best and best[1]
+
+
+def least_total_faults(label, kind, normalised, multipliers, basis, grid):
+    better = least_total_below(kind, normalised, multipliers, basis, grid)
+    if better is None:
+        return []
+    return [f"{label}: {multipliers_text(multipliers)} give a total of "
+            f"{wanted_total(kind, normalised, multipliers):.4f} units, {multipliers_text(better)} meet rules 1, 2 "
+            f"and 3 with {wanted_total(kind, normalised, better):.4f}"]
+
+
 def check_groups(label, found, kind, normalised, multipliers, drawings, basis, findings):
+    """Every group's record; returns whether a multiplier can be lowered alone or breaks a
+    rule."""
     groups = present_groups(kind, normalised)
     if sorted(found.keys()) != sorted(groups):
         findings.fail(f"{label}: groups holds {', '.join(found.keys())}, the section has groups {', '.join(groups)}")
-        return
-    grid, scan = noise_grid(NOISE_INTERVALS), noise_grid(SCAN_INTERVALS)
+        return True
+    lowered = False
+    grid = noise_grid(NOISE_INTERVALS)
     for group, names in groups.items():
         where = f"{label}, group {group}"
         record = found[group]
@@ -2031,12 +2113,13 @@ def check_groups(label, found, kind, normalised, multipliers, drawings, basis, f
         # m meets the rules and m - 1 does not
         for message in least_faults(label, kind, normalised, multipliers, group, basis, grid):
             findings.fail(message)
+            lowered = True
 
         # least multipliers of each rule
         least = record["least_m"]
         own = {"smallest": least_alone(kind, normalised, multipliers, group, basis, "rule 1"),
                "trimmed": least_alone(kind, normalised, multipliers, group, basis, "rule 2"),
-               "noise": least_for_noise(kind, normalised, multipliers, group, basis, scan)}
+               "noise": least_for_noise(kind, normalised, multipliers, group, basis)}
         if sorted(least.keys()) != sorted(own):
             findings.fail(f"{where}: least_m holds {', '.join(least.keys())}, not {', '.join(own)}")
         for name, value in own.items():
@@ -2047,6 +2130,7 @@ def check_groups(label, found, kind, normalised, multipliers, drawings, basis, f
         listed = [item.text() for item in record["set_by"].elements()]
         if listed != reasons:
             findings.fail(f"{where}: set_by is {' '.join(listed) or 'empty'}, own {' '.join(reasons) or 'none'}")
+    return lowered
 
 
 def trimmed_text(fewest):
@@ -2202,8 +2286,12 @@ def check_next_section(label, found, sizing_next, found_next, basis, findings, g
     low = rule_3_text(kind, noise)
     if low:
         findings.fail(f"{where}: with {multipliers_text(multipliers)} the next section breaks {low}")
-    for group in groups:
-        for message in least_faults(where, kind, normalised, multipliers, group, basis, grid):
+    lowered = [message for group in groups
+               for message in least_faults(where, kind, normalised, multipliers, group, basis, grid)]
+    for message in lowered:
+        findings.fail(message)
+    if not lowered and not low:
+        for message in least_total_faults(where, kind, normalised, multipliers, basis, grid):
             findings.fail(message)
 
     # input capacitors

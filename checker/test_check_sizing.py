@@ -512,7 +512,6 @@ def redraw(section, normalised, group, m, kit, unit_size):
     farads = {corner: check_sizing.section_farads(normalised, drawings, kit, unit_size, corner) for corner in unit}
 
     # groups
-    scan = check_sizing.noise_grid(check_sizing.SCAN_INTERVALS)
     for number, names in check_sizing.present_groups(kind, normalised).items():
         record = section["groups"][number]
         own = multipliers[number]
@@ -520,7 +519,7 @@ def redraw(section, normalised, group, m, kit, unit_size):
         fewest = check_sizing.fewest_whole_under_trim({name: drawings[name] for name in names})
         least = {"smallest": check_sizing.least_alone(kind, normalised, multipliers, number, basis, "rule 1"),
                  "trimmed": check_sizing.least_alone(kind, normalised, multipliers, number, basis, "rule 2"),
-                 "noise": check_sizing.least_for_noise(kind, normalised, multipliers, number, basis, scan)}
+                 "noise": check_sizing.least_for_noise(kind, normalised, multipliers, number, basis)}
         # the tool writes no table where a group's own m misses rule 3, so the old figure stays
         if least["noise"] is None:
             least["noise"] = record["least_m"]["noise"]
@@ -589,6 +588,157 @@ def test_redrawn_at_own_multipliers_passes(planted_table, quantised, held):
     m = table["section"]["multipliers"]["2"]
     assert planted_table(lambda section: redraw(section, quantised["section"]["capacitors"], "2", m,
                                                 held[2], held[3])) == ""
+
+
+# the pair of least total
+
+SHARP = CASES / "lpf5_sharp.filter"
+
+
+@pytest.fixture(scope="session")
+def sharp(tmp_path_factory):
+    """lpf5_sharp sized, with the table of the last biquad of each form and what the
+    checker needs to read them."""
+    directory = tmp_path_factory.mktemp("sharp")
+    commands = [["sizing/size", str(SHARP), str(directory)]]
+    path = directory / "lpf5_sharp.json"
+    tables = {form: directory / f"form_{form}.json" for form in ("A", "B")}
+    process = subprocess.run(["tclsh"] + commands[0], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert process.returncode == 0, f"sizing/size failed:\n{process.stdout}\n{process.stderr}"
+    result = json.loads(path.read_text())
+    sections = {form: result["forms"][form]["best"]["sections"][-1] for form in tables}
+    for form, table in tables.items():
+        section = sections[form]
+        command = ["sizing/quantise", "--section", f"{form}:{section['zero']}/{section['pole']}", str(path),
+                   str(table)]
+        process = subprocess.run(["tclsh"] + command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+        assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
+    held = (check_sizing.parse_description(str(SHARP)), check_sizing.read_result(result),
+            check_sizing.read_kit_model(os.environ.get("PDK_ROOT", "")),
+            check_sizing.read_unit_row(check_sizing.CELL_TABLE))
+    return {"tables": tables, "sections": sections, "held": held}
+
+
+def sharp_table(sharp, form, tmp_path, change=None):
+    table = json.loads(sharp["tables"][form].read_text())
+    if change:
+        change(table["section"])
+    path = tmp_path / "table.json"
+    path.write_text(json.dumps(table))
+    findings, _ = check_sizing.check_table_file(str(path), *sharp["held"])
+    return table["section"], findings.messages + findings.problems
+
+
+def other_pair(sharp, form, multipliers):
+    """A pair other than the tool's, with neither multiplier able to be lowered alone: for
+    each m2 from 4 to 12 the least m1 under 200, kept where m2 - 1 then breaks a rule."""
+    kit, unit_size = sharp["held"][2:]
+    basis, grid = basis_of(kit, unit_size), check_sizing.noise_grid(check_sizing.NOISE_INTERVALS)
+    normalised = sharp["sections"][form]["capacitors"]
+    for m2 in range(4, 13):
+        m1 = next((m for m in range(4, 200)
+                   if check_sizing.meets_rules("biquad", normalised, {"1": m, "2": m2}, basis, grid)), None)
+        pair = {"1": m1, "2": m2}
+        if m1 is not None and pair != multipliers and not check_sizing.meets_rules("biquad", normalised, {"1": m1, "2": m2 - 1},
+                                                                basis, grid):
+            return pair
+    raise AssertionError(f"form {form}: no other pair up to m2 = 12")
+
+
+@pytest.mark.parametrize("form", ("A", "B"))
+def test_sharp_tables_pass(sharp, form, tmp_path):
+    _, messages = sharp_table(sharp, form, tmp_path)
+    assert messages == []
+
+
+@pytest.mark.parametrize("form, sense", (("A", 1), ("B", -1)))
+def test_pair_of_larger_total_fails(sharp, form, sense, tmp_path):
+    """Form A's other pair has the larger m2 and form B's the smaller, so the least total is
+    found on either side of the table's own pair."""
+    section = sharp["sections"][form]
+    table = json.loads(sharp["tables"][form].read_text())["section"]
+    own = {key: int(value) for key, value in table["multipliers"].items()}
+    pair = other_pair(sharp, form, own)
+    assert (pair["2"] - own["2"]) * sense > 0, (own, pair)
+    normalised = section["capacitors"]
+    totals = [check_sizing.wanted_total("biquad", normalised, multipliers) for multipliers in (pair, own)]
+    assert totals[0] > totals[1]
+
+    def change(found):
+        for group in ("1", "2"):
+            redraw(found, normalised, group, pair[group], *sharp["held"][2:])
+    _, messages = sharp_table(sharp, form, tmp_path, change)
+    label = f"form {form}, section {section['position']} ({section['zero']}/{section['pole']})"
+    assert messages == [f"{label}: {check_sizing.multipliers_text(pair)} give a total of {totals[0]:.4f} units, "
+                        f"{check_sizing.multipliers_text(own)} meet rules 1, 2 and 3 with {totals[1]:.4f}"]
+
+
+def test_wanted_total_is_the_sum_of_units(sharp):
+    """The checker's total against the sum of the units that the tool writes for each
+    capacitor, at the tool's own pair."""
+    for form, path in sharp["tables"].items():
+        table = json.loads(path.read_text())["section"]
+        own = {key: int(value) for key, value in table["multipliers"].items()}
+        written = sum(item["units"] for item in table["capacitors"].values())
+        assert check_sizing.wanted_total("biquad", sharp["sections"][form]["capacitors"], own) == \
+            pytest.approx(written, rel=1e-12)
+
+
+def two_group_section(second):
+    """A biquad whose group 1 sums to 1 and group 2 to second."""
+    normalised = {name: 0.0 for group in check_sizing.BIQUAD_GROUPS for name in group}
+    normalised.update({"C10": 1.0, "C20": second})
+    return normalised
+
+
+@pytest.mark.parametrize("second, found", ((2.0 - 2e-9, {"1": 1, "2": 2}), (2.0 - 0.5e-9, None), (2.0, None),
+                                           (2.1, None)))
+def test_least_total_limit(monkeypatch, second, found):
+    """(1, 2) meets the rules beside the given (3, 1), and is smaller when its total lies
+    more than 1e-9 units under 3 + second."""
+    monkeypatch.setattr(check_sizing, "least_alone", lambda *arguments: 1)
+    monkeypatch.setattr(check_sizing, "meets_rules",
+                        lambda kind, normalised, m, basis, grid: (m["1"], m["2"]) in ((3, 1), (1, 2)))
+    assert check_sizing.least_total_below("biquad", two_group_section(second), {"1": 3, "2": 1}, None, None) == found
+
+
+@pytest.mark.parametrize("meeting, least", ((((2, 1), (1, 2)), {"1": 2, "2": 1}),
+                                            (((1, 2), (5, 1)), {"1": 1, "2": 2})))
+def test_least_total_picks_the_least(monkeypatch, meeting, least):
+    """Two pairs under the given (9, 3) meet the rules, with the least at the smaller m2 or at
+    the larger one; group 2 sums to 1.5."""
+    monkeypatch.setattr(check_sizing, "least_alone", lambda *arguments: 1)
+    monkeypatch.setattr(check_sizing, "meets_rules",
+                        lambda kind, normalised, m, basis, grid: (m["1"], m["2"]) in meeting)
+    assert check_sizing.least_total_below("biquad", two_group_section(1.5), {"1": 9, "2": 3}, None, None) == least
+
+
+def test_sharper_pole_scans_a_finer_grid(tmp_path, monkeypatch):
+    """lpf5_sharper's integrals at r = 0.995 do not converge on 2^12 intervals: its quantised
+    result passes, and with 2^12 as the finest grid the scan stops."""
+    case = CASES / "lpf5_sharper.filter"
+    path = tmp_path / "lpf5_sharper.json"
+    for command in (["sizing/size", str(case), str(tmp_path)], ["sizing/quantise", str(path), str(tmp_path)]):
+        process = subprocess.run(["tclsh"] + command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+        assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
+    quantised = tmp_path / "lpf5_sharper.quantised.json"
+    process = subprocess.run([sys.executable, str(CHECKER), str(case), str(path), "--quantised", str(quantised)],
+                             capture_output=True, text=True, timeout=300)
+    assert process.returncode == 0 and f"{quantised}: pass" in process.stdout, process.stdout + process.stderr
+
+    section = json.loads(path.read_text())["forms"]["A"]["best"]["sections"][-1]
+    multipliers = json.loads(quantised.read_text())["forms"]["A"]["sections"][-1]["multipliers"]
+    kit, unit_size = check_sizing.read_kit_model(os.environ.get("PDK_ROOT", "")), \
+        check_sizing.read_unit_row(check_sizing.CELL_TABLE)
+    normalised = section["capacitors"]
+    drawings = check_sizing.draw_section("biquad", normalised, multipliers, kit, unit_size)
+    farads = check_sizing.section_farads(normalised, drawings, kit, unit_size, "typical")
+    assert check_sizing.scanned_noise("biquad", farads)["vout"]["dynamic_range_db"] >= 61.0
+    with pytest.raises(check_sizing.NotConverged):
+        check_sizing.section_noise("biquad", farads, check_sizing.noise_grid(check_sizing.SCAN_INTERVALS))
+    monkeypatch.setattr(check_sizing, "NOISE_INTERVALS", check_sizing.SCAN_INTERVALS)
+    with pytest.raises(check_sizing.NotConverged):
+        check_sizing.scanned_noise("biquad", farads)
 
 
 # rule 3 holds vout alone

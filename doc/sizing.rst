@@ -373,7 +373,9 @@ Rule 3 holds vout alone because the dynamic_range row is measured there and the 
 
 The noise is computed from the charge equations of the section. Every switched capacitor puts a charge of variance kT C on the virtual ground of its op-amp twice a period, once when it samples and once when it is discharged, at 300.15 K. Those are C11 and C13 into op-amp 1 and C21 and C22 into op-amp 2 of a biquad, and C2 to C5 of the first-order section. The unswitched capacitors (C12, C14 and C23) and the integrating ones add none. The output variance is the sum over these capacitors of 2 kT C times the sum of the squared impulse response from that virtual ground to the output, which the tool takes from the steady-state covariance of the charge equations (a discrete Lyapunov equation), with the drawn capacitances at typical. For the paper's N2/D5 assignment at one 53 fF unit per normalised unit this gives 1.21 mV and 1.08 mV rms at vout from C11 and C13, as DR-6 of the design review found.
 
-The noise of each group falls as 1/m, so the rules fix a least m for one group only with the other held. The tool takes the pair with the least total capacitance. Neither multiplier can then be lowered alone, and ``tests/quantise.test`` holds that for a small filter. The report prints every rule's figure and the least m that each rule alone would give.
+The noise of each group falls as 1/m, so the rules fix a least m for one group only with the other held. The tool takes the pair with the least total capacitance, counted as the sum of m times each normalised capacitor (the wanted units before a trimmed unit's rounding, which the report gives per capacitor). Neither multiplier can then be lowered alone, and ``tests/quantise.test`` holds that for a small filter. The report prints every rule's figure and the least m that each rule alone would give.
+
+A trimmed unit is drawn square where it fits; on a unit that is not square its width is at most the unit's narrow side, and it becomes a whole unit only when its length rounds to the unit's long side. ``tests/quantise.test`` holds this on a 5 x 10 um unit and a 10 x 5 um one, where 3.8 units are 3 whole units and a 5 x 7.97 um trimmed one (hand figures in the test).
 
 Trimmed units
 ~~~~~~~~~~~~~
@@ -805,17 +807,21 @@ Its peaks come from a grid of 2^15 + 1 points and a zoom around every grid maxim
 1. every quantised section matches its section of the sizing result, and m times each normalised capacitor gives its wanted units;
 2. the unit's size is the ``mim_unit`` row of ``cells/library``, and the MIM model of the result equals the one that the checker evaluates from the PDK's own expressions for sky130_fd_pr__cap_mim_m3_1 in the tt, hh and ll libraries;
 3. every drawn capacitance, rebuilt from its whole units and trimmed unit at the three cap corners, equals the result's within 1e-9, with the trimmed unit on the 0.005 um grid, at least 1 um wide and under a whole unit, and any rounding as recorded;
-4. each group meets the three rules, with rule 3 judged at vout alone, and m - 1 fails one of them with the other group held, by the checker's own drawing of that section; ``least_m`` holds exactly the least m of each rule alone;
+4. each group meets the three rules, with rule 3 judged at vout alone, and m - 1 fails one of them with the other group held, by the checker's own drawing of that section; ``least_m`` holds exactly the least m of each rule alone; and where no multiplier can be lowered alone, no other multipliers that meet the three rules give a smaller total (the sum of m times each normalised capacitor, more than 1e-9 units under the section's), by a search over every m from the group's rule-1 least up to the bound that the total sets, the first group scanned upward until its first m that meets the rules;
 5. the kT/C noise at every output, from transfers derived from the charge equations and |G|^2 integrated with the trapezoid rule on 2^20 intervals, agrees within 0.1 dB and meets 61 dB at vout, and ``sets_multiplier`` is true for vout and false for v1;
 6. the pole and zero figures from the drawn capacitances at each cap corner and from plain rounding, with np.roots, agree within 1e-6;
 7. the L-infinity targets from the drawn capacitances at typical agree within 1e-6;
 8. every op-amp's output, role, feedback factor and switched load in each phase follow the checker's own phase table and drawing, with the load names exact and the figures within 1e-9 relative;
-9. ``next_section`` is null exactly for the last section of the best assignment and otherwise names the next one, its multipliers meet the three rules and none can be lowered alone (and in a quantised result equal that section's own), and its input capacitors are the checker's drawing of that section at those multipliers, within 1e-9 relative;
+9. ``next_section`` is null exactly for the last section of the best assignment and otherwise names the next one, its multipliers meet the three rules, none can be lowered alone and none of smaller total meets them (and in a quantised result they equal that section's own), and its input capacitors are the checker's drawing of that section at those multipliers, within 1e-9 relative;
 10. the generic script's assignment, paired and ordered with its own code, has the result's total and ratio.
 
 Every difference in a quantised file is printed on its own line with the file, section, capacitor or group and figure, and the exit is 1. A missing field, or a ``sets_multiplier`` that is not true or false, exits 2. On the results of ``make sizing`` at commit 32df440 the kT/C figures of the tool and the checker differ by at most 3e-13 dB.
 
-Of the checker's own cases, form A N2/D3 of ``tests/cases/lpf5.filter`` has v1 as the noisier output (60.05 dB at v1 and 61.13 dB at vout at m = 8 and 4). Its table redrawn at m = 11, which v1 would need, fails with "m = 11 is not the least, m = 10 meets rules 1, 2 and 3 with group 2 at m = 4". The checker holds only that no multiplier can be lowered alone. The tool takes the pair of least total among those, and a table at another such pair passes the checker.
+Of the checker's own cases, form A N2/D3 of ``tests/cases/lpf5.filter`` has v1 as the noisier output (60.05 dB at v1 and 61.13 dB at vout at m = 8 and 4). Its table redrawn at m = 11, which v1 would need, fails with "m = 11 is not the least, m = 10 meets rules 1, 2 and 3 with group 2 at m = 4".
+
+In ``tests/cases/lpf5_sharp.filter`` D3 lies at r = 0.990, and the noise of both groups of its last biquad matters. In the pytest run of this commit, form A takes m = 7 and 4, and the table redrawn at m = 6 and 6, where neither multiplier can be lowered alone, fails with "group 1 at m = 6 and group 2 at m = 6 give a total of 574.6036 units, group 1 at m = 7 and group 2 at m = 4 meet rules 1, 2 and 3 with 416.3177". Form B takes m = 4 and 6, and its table at m = 6 and 5 fails with a total of 394.6502 units against 294.8302, so the smaller total is found at a larger m2 and at a smaller one.
+
+The least m for rule 3 alone and the search for a smaller total take the noise on the coarsest grid on which every integral converges, from 2^12 intervals up by factors of 4 to 2^20, and the search decides a dynamic range within 0.001 dB under the limit or above it on 2^20 intervals. On a fixed grid of 2^12 intervals the checker stopped with an internal error on ``tests/cases/lpf5_sharper.filter``, whose D3 lies at r = 0.995; its quantised result now passes, and an integral that does not converge on 2^20 intervals still stops the checker.
 
 The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds the two sizing results and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. On a copy with the patch applied, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
 

@@ -145,6 +145,27 @@ test quantise-trim-exact {a whole number of units has no trimmed unit} -body {
     ::diotile::sizing::draw_capacitor $model 5.0 5.0 [expr {4 * 1.0}]
 } -result {whole 4 trim {} rounding {}}
 
+# a 5 x 10 um unit is 2e-15 x 5.15 x 10.15 = 104.545 fF; 0.8 of it is 83.636 fF, whose square
+# side 6.317 um is wider than the unit's narrow 5 um, so the trimmed plate is 5 um wide and
+# 83.636 / (2 x 5.15) - 0.15 = 7.970 um long, under the unit's long side of 10 um; with w the
+# narrow side either way round
+foreach {name w l} {tall 5.0 10.0 wide 10.0 5.0} {
+    test quantise-trim-oblong-$name "a fraction of a $w x $l um unit is drawn as a trimmed unit under its long side" -body {
+        set drawn [::diotile::sizing::draw_capacitor $model $w $l 3.8]
+        list [dict get $drawn whole] [dict get $drawn trim w_um] [dict get $drawn trim l_um] \
+            [format %.6f [dict get $drawn trim units]] [dict get $drawn rounding]
+    } -result {3 5.000 7.970 0.800000 {}}
+
+    # 0.9997 of the unit needs 9.997 um, which rounds to 9.995 on the grid; 0.9998 needs
+    # 9.998 um, which rounds to the unit's own 10 um
+    test quantise-trim-oblong-top-$name "on a $w x $l um unit, 3.9997 units keep a trimmed unit and 3.9998 become 4 whole" -body {
+        set under [::diotile::sizing::draw_capacitor $model $w $l 3.9997]
+        set over [::diotile::sizing::draw_capacitor $model $w $l 3.9998]
+        list [dict get $under whole] [dict get $under trim l_um] [dict get $over whole] [dict get $over trim] \
+            [dict get $over rounding kind]
+    } -result {3 9.995 4 {} whole}
+}
+
 test quantise-rule-smallest {a group whose smallest capacitor would have 3.99 units at m = 4 takes m = 5} -body {
     list [::diotile::sizing::least_alone smallest {C0 1.3 C2 0.9975} {C0 C2} $model 5.0 5.0] \
         [::diotile::sizing::least_alone smallest {C0 1.3 C2 1.0} {C0 C2} $model 5.0 5.0]

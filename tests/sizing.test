@@ -277,6 +277,20 @@ test sizing-memo {a memoised partial product equals its factors summed} -setup {
     expr {$worst < 1e-12}
 } -result 1
 
+# the grid's last point is w = pi, z = -1, where a0 + a1 z^-1 + a2 z^-2 is a0 - a1 + a2: 1.5
+# for 1 - 0.5 z^-1 and 1 + 1.2 + 0.81 = 3.01 for 1 - 1.2 z^-1 + 0.81 z^-2, whose a0 and a2
+# differ so that a sine of pi other than 0 shows
+test sizing-grid-last-point {log-magnitudes at the grid's last point are those at z = -1} -setup {
+    ::diotile::sizing::make_grid 8193
+} -body {
+    set result {}
+    foreach {poly hand} {{1.0 -0.5} 1.5 {1.0 -1.2 0.81} 3.01} {
+        lappend result [expr {abs([lindex [::diotile::sizing::poly_log $poly] end] - log($hand)) < 1e-12}]
+    }
+    lappend result [expr {[lindex $::diotile::sizing::grid_w end] == acos(-1.0)}] \
+        [lindex $::diotile::sizing::grid_cos end]
+} -result {1 1 1 -1.0}
+
 # whole runs
 test sizing-lpf9n {the 9th-order LPF(N): counts, and N2/D5 as the plan takes it (DR-10)} -body {
     lassign [run_size [file join $fixtures lpf9n.filter] $scratch] code output
@@ -290,6 +304,16 @@ test sizing-lpf9n {the 9th-order LPF(N): counts, and N2/D5 as the plan takes it 
         [format %.3f [dict get $capacitors C11]] [format %.3f [dict get $capacitors C13]] \
         [format %.1f [dict get $capacitors C20]]
 } -result {0 2880 40 N2/D5 1.756 1.756 44.7}
+
+# the largest radius of lpf9n is 0.989: 8 pi / 0.011 = 2285 intervals, so the least 8192
+# stand; r = 0.999 wants 8 pi / 0.001 = 25133, which doubling from 8192 takes to 32768
+test sizing-grid-points {grid_points is the grid intervals of the largest radius plus one} -body {
+    lassign [run_size [file join $cases sizing_grid_sharp.filter] $scratch] code output
+    set sharp [read_json [file join $scratch sizing_grid_sharp.json]]
+    set plain [read_json [file join $scratch lpf9n.json]]
+    list $code [dict get $plain grid_points] [::diotile::sizing::grid_intervals 0.989] \
+        [dict get $sharp grid_points] [::diotile::sizing::grid_intervals 0.999]
+} -result {0 8193 8192 32769 32768}
 
 test sizing-listed {the Table 5 assignments are sized; form B is the least total here too} -body {
     set result [read_json [file join $scratch lpf9n.json]]
