@@ -819,11 +819,29 @@ Every difference in a quantised file is printed on its own line with the file, s
 
 Of the checker's own cases, form A N2/D3 of ``tests/cases/lpf5.filter`` has v1 as the noisier output (60.05 dB at v1 and 61.13 dB at vout at m = 8 and 4). Its table redrawn at m = 11, which v1 would need, fails with "m = 11 is not the least, m = 10 meets rules 1, 2 and 3 with group 2 at m = 4".
 
-In ``tests/cases/lpf5_sharp.filter`` D3 lies at r = 0.990, and the noise of both groups of its last biquad matters. In the pytest run of this commit, form A takes m = 7 and 4, and the table redrawn at m = 6 and 6, where neither multiplier can be lowered alone, fails with "group 1 at m = 6 and group 2 at m = 6 give a total of 574.6036 units, group 1 at m = 7 and group 2 at m = 4 meet rules 1, 2 and 3 with 416.3177". Form B takes m = 4 and 6, and its table at m = 6 and 5 fails with a total of 394.6502 units against 294.8302, so the smaller total is found at a larger m2 and at a smaller one.
+In ``tests/cases/lpf5_sharp.filter`` D3 lies at r = 0.990, and the noise of both groups of its last biquad matters. In the pytest run at commit 58fe640, form A takes m = 7 and 4, and the table redrawn at m = 6 and 6, where neither multiplier can be lowered alone, fails with "group 1 at m = 6 and group 2 at m = 6 give a total of 574.6036 units, group 1 at m = 7 and group 2 at m = 4 meet rules 1, 2 and 3 with 416.3177". Form B takes m = 4 and 6, and its table at m = 6 and 5 fails with a total of 394.6502 units against 294.8302, so the smaller total is found at a larger m2 and at a smaller one.
 
 The least m for rule 3 alone and the search for a smaller total take the noise on the coarsest grid on which every integral converges, from 2^12 intervals up by factors of 4 to 2^20, and the search decides a dynamic range within 0.001 dB under the limit or above it on 2^20 intervals. On a fixed grid of 2^12 intervals the checker stopped with an internal error on ``tests/cases/lpf5_sharper.filter``, whose D3 lies at r = 0.995; its quantised result now passes, and an integral that does not converge on 2^20 intervals still stops the checker.
 
 The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds the two sizing results and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. On a copy with the patch applied, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
+
+Four single-token changes to the tool once changed an output that no test held. Each was applied to a copy of the project at commit 58fe640 and run through ``make test`` and ``make sizing check-sizing`` on 2026-12-24; the copy without a change passed both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - case that fails on it
+   * - in the choice of multipliers, a group's total starts at 1.0, not 0.0
+     - ``make check-sizing``: hpf11n form A N4/D6 at m = 159 and 6 (2183.1352 units) against 171 and 5 (2182.9712), and N3/D5 at 73 and 8 against 79 and 7
+   * - the whole-unit test of a trimmed unit takes min(unit_w, unit_l), not max
+     - the four quantise-trim-oblong cases of ``tests/quantise.test``
+   * - the grid has grid_intervals + 2 points, not + 1
+     - sizing-grid-points of ``tests/sizing.test`` (8194 and 32770, not 8193 and 32769)
+   * - the sine of the grid's last point is 1.0, not 0.0
+     - sizing-grid-last-point of ``tests/sizing.test``
+
+The pytest cases of the least total (a table at another pair of lpf5_sharp) hold the checker's search itself, and pass on the first change because that change leaves lpf5_sharp's pairs as they are.
 
 Run time
 --------
