@@ -1454,10 +1454,16 @@ def fewest_whole_under_trim(drawings):
 # kT/C noise
 
 NOISE_INTERVALS = 2 ** 20
-# the least multipliers for noise are scanned on a coarser grid; the halving test still holds
+# scans for the least multipliers start on a coarser grid; the halving test still holds
 SCAN_INTERVALS = 2 ** 12
-# a scanned dynamic range this far under the limit or less is decided on the full grid
+# in the search for a smaller total, a scanned dynamic range no more than this under the
+# limit is decided on the full grid
 SCAN_MARGIN_DB = 1e-3
+# the search for a smaller total draws no pair whose unrounded noise leaves the dynamic range
+# more than PRUNE_DB under the limit, and stops where a drawn pair's dynamic range lies more
+# than ROUNDING_DB from its unrounded one
+PRUNE_DB = 0.5
+ROUNDING_DB = 0.25
 LARGEST_MULTIPLIER = 100000
 SWITCHED = {"biquad": {"C11": 0, "C13": 0, "C21": 1, "C22": 1},
             "first_order": {"C2": 0, "C3": 0, "C4": 0, "C5": 0}}
@@ -2024,40 +2030,65 @@ def wanted_total(kind, normalised, multipliers):
                for name in names)
 
 
-def meets_rules(kind, normalised, multipliers, basis, grid):
+def meets_rules(kind, normalised, multipliers, basis, grid, unrounded=None):
     """Whether the section drawn at the multipliers meets rules 1, 2 and 3, rule 3 scanned on
-    the coarse grid and, within SCAN_MARGIN_DB of the limit or above it, decided on grid."""
+    the coarse grid and, within SCAN_MARGIN_DB of the limit or above it, decided on grid.
+    With the unrounded powers of each group, a scanned dynamic range more than ROUNDING_DB
+    away from theirs stops the check."""
     if any(rules_broken(kind, normalised, multipliers, group, basis, None) for group in multipliers):
         return False
     drawings = draw_section(kind, normalised, multipliers, basis.model, basis.unit_size)
     farads = section_farads(normalised, drawings, basis.model, basis.unit_size, "typical")
     scanned = scanned_noise(kind, farads)[SECTION_OUTPUT[kind]]["dynamic_range_db"]
+    if unrounded is not None:
+        expected = dynamic_range(sum(power / multipliers[group] for group, power in unrounded.items()))
+        if abs(scanned - expected) > ROUNDING_DB:
+            raise ValueError(f"with {multipliers_text(multipliers)} the drawn section's dynamic range is "
+                             f"{scanned:.3f} dB and the unrounded one {expected:.3f} dB, more than {ROUNDING_DB} dB "
+                             f"apart, so the search for a smaller total cannot skip the pairs it skips")
     if scanned < QUANTISE_RULES["dynamic_range_db"] - SCAN_MARGIN_DB:
         return False
     return meets_rule_3(kind, section_noise(kind, farads, grid))
 
 
+def unrounded_powers(kind, normalised, basis):
+    """Noise power at the section's output from each group with every capacitor at m = 1 and
+    unrounded. Scaling a group by m scales the two terms of the charge equations that it
+    appears in alike, so with unrounded capacitors its power is exactly this over m."""
+    farads = {name: value * basis.unit_farads["typical"] for name, value in normalised.items()}
+    shares = scanned_noise(kind, farads)[SECTION_OUTPUT[kind]]["shares"]
+    return {group: sum(shares.get(name, 0.0) for name in names)
+            for group, names in present_groups(kind, normalised).items()}
+
+
 def least_total_below(kind, normalised, multipliers, basis, grid):
     """The multipliers of least wanted total that meet rules 1, 2 and 3 with a total below
-    that of the given ones, or None. Every multiplier at least its rule-1 floor is tried up
-    to the bound that the total sets; for each choice of the other groups the first group
-    is scanned upward and stops at its first pair that meets the rules, since a larger m
-    only adds to the total."""
+    that of the given ones, or None. Every multiplier from its rule-1 floor up to the bound
+    that the total sets is taken, except where the unrounded noise leaves the dynamic range
+    more than PRUNE_DB under the limit; for each choice of the other groups the first group
+    is scanned upward and stops at its first m that meets the rules, since a larger m only
+    adds to the total."""
     groups = present_groups(kind, normalised)
     sums = {group: sum(normalised[name] for name in names) for group, names in groups.items()}
     limit = wanted_total(kind, normalised, multipliers) - UNIT_SLACK
     floors = {group: least_alone(kind, normalised, multipliers, group, basis, "rule 1") for group in groups}
+    unrounded = unrounded_powers(kind, normalised, basis)
+    full = QUANTISE_RULES["full_scale_peak_v"]
+    allowed = full * full / 2.0 / 10.0 ** ((QUANTISE_RULES["dynamic_range_db"] - PRUNE_DB) / 10.0)
     first, others = list(groups)[0], list(groups)[1:]
     base = floors[first] * sums[first]
     ranges = [range(floors[group], max(floors[group], math.ceil((limit - base) / sums[group]))) for group in others]
     best = None
     for held in itertools.product(*ranges):
         trial = dict(zip(others, held))
+        left = allowed - sum(unrounded[group] / trial[group] for group in others)
+        if left <= 0.0:
+            continue
         held_total = sum(trial[group] * sums[group] for group in others)
-        m = floors[first]
+        m = max(floors[first], math.ceil(unrounded[first] / left))
         while held_total + m * sums[first] < limit:
             trial[first] = m
-            if meets_rules(kind, normalised, trial, basis, grid):
+            if meets_rules(kind, normalised, trial, basis, grid, unrounded):
                 total = held_total + m * sums[first]
                 if best is None or total < best[0]:
                     best = (total, {group: trial[group] for group in groups})
@@ -2076,8 +2107,8 @@ def least_total_faults(label, kind, normalised, multipliers, basis, grid):
 
 
 def check_groups(label, found, kind, normalised, multipliers, drawings, basis, findings):
-    """Every group's record; returns whether a multiplier can be lowered alone or breaks a
-    rule."""
+    """Every group's record; returns whether the groups differ from the section's, or a
+    multiplier breaks a rule or can be lowered alone."""
     groups = present_groups(kind, normalised)
     if sorted(found.keys()) != sorted(groups):
         findings.fail(f"{label}: groups holds {', '.join(found.keys())}, the section has groups {', '.join(groups)}")

@@ -691,14 +691,26 @@ def two_group_section(second):
     return normalised
 
 
+def fake_rules(monkeypatch, meeting, unrounded=None):
+    """Every group's rule-1 floor at 1, the given pairs meeting the rules, and the unrounded
+    noise at zero unless given; returns the pairs that the search draws."""
+    drawn = []
+
+    def meets(kind, normalised, m, basis, grid, powers=None):
+        drawn.append((m["1"], m["2"]))
+        return (m["1"], m["2"]) in meeting
+    monkeypatch.setattr(check_sizing, "least_alone", lambda *arguments: 1)
+    monkeypatch.setattr(check_sizing, "meets_rules", meets)
+    monkeypatch.setattr(check_sizing, "unrounded_powers", lambda *arguments: unrounded or {"1": 0.0, "2": 0.0})
+    return drawn
+
+
 @pytest.mark.parametrize("second, found", ((2.0 - 2e-9, {"1": 1, "2": 2}), (2.0 - 0.5e-9, None), (2.0, None),
                                            (2.1, None)))
 def test_least_total_limit(monkeypatch, second, found):
     """(1, 2) meets the rules beside the given (3, 1), and is smaller when its total lies
     more than 1e-9 units under 3 + second."""
-    monkeypatch.setattr(check_sizing, "least_alone", lambda *arguments: 1)
-    monkeypatch.setattr(check_sizing, "meets_rules",
-                        lambda kind, normalised, m, basis, grid: (m["1"], m["2"]) in ((3, 1), (1, 2)))
+    fake_rules(monkeypatch, ((3, 1), (1, 2)))
     assert check_sizing.least_total_below("biquad", two_group_section(second), {"1": 3, "2": 1}, None, None) == found
 
 
@@ -707,10 +719,64 @@ def test_least_total_limit(monkeypatch, second, found):
 def test_least_total_picks_the_least(monkeypatch, meeting, least):
     """Two pairs under the given (9, 3) meet the rules, with the least at the smaller m2 or at
     the larger one; group 2 sums to 1.5."""
-    monkeypatch.setattr(check_sizing, "least_alone", lambda *arguments: 1)
-    monkeypatch.setattr(check_sizing, "meets_rules",
-                        lambda kind, normalised, m, basis, grid: (m["1"], m["2"]) in meeting)
+    fake_rules(monkeypatch, meeting)
     assert check_sizing.least_total_below("biquad", two_group_section(1.5), {"1": 9, "2": 3}, None, None) == least
+
+
+def allowed_power():
+    """The largest power whose dynamic range lies PRUNE_DB under the limit."""
+    full = check_sizing.QUANTISE_RULES["full_scale_peak_v"]
+    return full * full / 2.0 / 10.0 ** ((check_sizing.QUANTISE_RULES["dynamic_range_db"]
+                                         - check_sizing.PRUNE_DB) / 10.0)
+
+
+@pytest.mark.parametrize("share, at_one", ((0.999, [(10, 1)]), (1.001, [])))
+def test_search_skips_pairs_far_under_the_limit(monkeypatch, share, at_one):
+    """Group 2's unrounded power at m2 = 1 just under or just over what PRUNE_DB allows, and
+    group 1's a hundredth of it at m1 = 1. Under it, m2 = 1 leaves a thousandth, which m1
+    must bring group 1 under: m1 = 10, drawn as the one pair under the total of 12; over it,
+    no pair at m2 = 1 is drawn. At m2 = 2 every m1 from 1 is drawn."""
+    allowed = allowed_power()
+    drawn = fake_rules(monkeypatch, (), {"1": 0.01 * allowed, "2": share * allowed})
+    check_sizing.least_total_below("biquad", two_group_section(1.0), {"1": 9, "2": 3}, None, None)
+    assert [pair for pair in drawn if pair[1] == 1] == at_one
+    assert [m1 for m1, m2 in drawn if m2 == 2] == list(range(1, 10))
+
+
+@pytest.mark.parametrize("offset_db, stops", ((0.24, False), (-0.24, False), (0.26, True), (-0.26, True)))
+def test_rounding_beyond_its_bound_stops_the_search(sharp, offset_db, stops):
+    """The last biquad of lpf5_sharp's form A at its own pair, with unrounded powers scaled so
+    that their dynamic range lies offset_db from the drawn one."""
+    kit, unit_size = sharp["held"][2:]
+    basis, grid = basis_of(kit, unit_size), check_sizing.noise_grid(check_sizing.NOISE_INTERVALS)
+    normalised = sharp["sections"]["A"]["capacitors"]
+    own = {key: int(value) for key, value in
+           json.loads(sharp["tables"]["A"].read_text())["section"]["multipliers"].items()}
+    drawings = check_sizing.draw_section("biquad", normalised, own, kit, unit_size)
+    farads = check_sizing.section_farads(normalised, drawings, kit, unit_size, "typical")
+    scanned = check_sizing.scanned_noise("biquad", farads)["vout"]["dynamic_range_db"]
+    unrounded = check_sizing.unrounded_powers("biquad", normalised, basis)
+    expected = check_sizing.dynamic_range(sum(power / own[group] for group, power in unrounded.items()))
+    factor = 10.0 ** ((scanned - expected - offset_db) / 10.0)
+    scaled = {group: power * factor for group, power in unrounded.items()}
+    if stops:
+        with pytest.raises(ValueError, match="more than 0.25 dB apart"):
+            check_sizing.meets_rules("biquad", normalised, own, basis, grid, scaled)
+    else:
+        assert check_sizing.meets_rules("biquad", normalised, own, basis, grid, scaled)
+
+
+def test_unrounded_power_falls_as_one_over_m(sharp):
+    """The noise of the unrounded section at m = 3 and 5 against the powers at m = 1 over m."""
+    kit, unit_size = sharp["held"][2:]
+    basis = basis_of(kit, unit_size)
+    normalised = sharp["sections"]["A"]["capacitors"]
+    unrounded = check_sizing.unrounded_powers("biquad", normalised, basis)
+    m = {"1": 3, "2": 5}
+    farads = {name: m[check_sizing.group_of("biquad", name)] * value * basis.unit_farads["typical"]
+              for name, value in normalised.items()}
+    power = check_sizing.scanned_noise("biquad", farads)["vout"]["power"]
+    assert power == pytest.approx(unrounded["1"] / 3 + unrounded["2"] / 5, rel=1e-9)
 
 
 def test_sharper_pole_scans_a_finer_grid(tmp_path, monkeypatch):

@@ -375,12 +375,12 @@ The noise is computed from the charge equations of the section. Every switched c
 
 The noise of each group falls as 1/m, so the rules fix a least m for one group only with the other held. The tool takes the pair with the least total capacitance, counted as the sum of m times each normalised capacitor (the wanted units before a trimmed unit's rounding, which the report gives per capacitor). Neither multiplier can then be lowered alone, and ``tests/quantise.test`` holds that for a small filter. The report prints every rule's figure and the least m that each rule alone would give.
 
-A trimmed unit is drawn square where it fits; on a unit that is not square its width is at most the unit's narrow side, and it becomes a whole unit only when its length rounds to the unit's long side. ``tests/quantise.test`` holds this on a 5 x 10 um unit and a 10 x 5 um one, where 3.8 units are 3 whole units and a 5 x 7.97 um trimmed one (hand figures in the test).
-
 Trimmed units
 ~~~~~~~~~~~~~
 
 A capacitor of v units is drawn as floor(v) whole units and one trimmed unit for the fraction. The trimmed unit is sized with the model's formula at typical, square where it can be, and otherwise one 0.005 um grid step longer than wide, to come nearest to the fraction. It is at least 1 um wide (capm.1), which is 0.0499 of a unit. A smaller fraction is drawn at 1 x 1 um, or dropped below half of that, and a fraction whose square rounds to the unit's own side is drawn as a whole unit. Each of these roundings is reported with its error in units.
+
+A trimmed unit is drawn square where it fits; on a unit that is not square its width is at most the unit's narrow side, and it becomes a whole unit only when its length rounds to the unit's long side. ``tests/quantise.test`` holds this on a 5 x 10 um unit and a 10 x 5 um one, where 3.8 units are 3 whole units and a 5 x 7.97 um trimmed one (hand figures in the test).
 
 Switch phases and op-amp networks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -807,7 +807,7 @@ Its peaks come from a grid of 2^15 + 1 points and a zoom around every grid maxim
 1. every quantised section matches its section of the sizing result, and m times each normalised capacitor gives its wanted units;
 2. the unit's size is the ``mim_unit`` row of ``cells/library``, and the MIM model of the result equals the one that the checker evaluates from the PDK's own expressions for sky130_fd_pr__cap_mim_m3_1 in the tt, hh and ll libraries;
 3. every drawn capacitance, rebuilt from its whole units and trimmed unit at the three cap corners, equals the result's within 1e-9, with the trimmed unit on the 0.005 um grid, at least 1 um wide and under a whole unit, and any rounding as recorded;
-4. each group meets the three rules, with rule 3 judged at vout alone, and m - 1 fails one of them with the other group held, by the checker's own drawing of that section; ``least_m`` holds exactly the least m of each rule alone; and where no multiplier can be lowered alone, no other multipliers that meet the three rules give a smaller total (the sum of m times each normalised capacitor, more than 1e-9 units under the section's), by a search over every m from the group's rule-1 least up to the bound that the total sets, the first group scanned upward until its first m that meets the rules;
+4. each group meets the three rules, with rule 3 judged at vout alone, and m - 1 fails one of them with the other group held, by the checker's own drawing of that section; ``least_m`` holds exactly the least m of each rule alone; and where no multiplier can be lowered alone, no other multipliers that meet the three rules give a smaller total (the sum of m times each normalised capacitor, more than 1e-9 units under the section's), by a search over every m from the group's rule-1 least up to the bound that the total sets, the first group scanned upward until its first m that meets the rules (the pairs that the search leaves out are given below);
 5. the kT/C noise at every output, from transfers derived from the charge equations and |G|^2 integrated with the trapezoid rule on 2^20 intervals, agrees within 0.1 dB and meets 61 dB at vout, and ``sets_multiplier`` is true for vout and false for v1;
 6. the pole and zero figures from the drawn capacitances at each cap corner and from plain rounding, with np.roots, agree within 1e-6;
 7. the L-infinity targets from the drawn capacitances at typical agree within 1e-6;
@@ -820,6 +820,8 @@ Every difference in a quantised file is printed on its own line with the file, s
 Of the checker's own cases, form A N2/D3 of ``tests/cases/lpf5.filter`` has v1 as the noisier output (60.05 dB at v1 and 61.13 dB at vout at m = 8 and 4). Its table redrawn at m = 11, which v1 would need, fails with "m = 11 is not the least, m = 10 meets rules 1, 2 and 3 with group 2 at m = 4".
 
 In ``tests/cases/lpf5_sharp.filter`` D3 lies at r = 0.990, and the noise of both groups of its last biquad matters. In the pytest run at commit 58fe640, form A takes m = 7 and 4, and the table redrawn at m = 6 and 6, where neither multiplier can be lowered alone, fails with "group 1 at m = 6 and group 2 at m = 6 give a total of 574.6036 units, group 1 at m = 7 and group 2 at m = 4 meet rules 1, 2 and 3 with 416.3177". Form B takes m = 4 and 6, and its table at m = 6 and 5 fails with a total of 394.6502 units against 294.8302, so the smaller total is found at a larger m2 and at a smaller one.
+
+The search for a smaller total draws no pair whose noise with unrounded capacitors leaves the dynamic range more than 0.5 dB under the limit. Scaling a group by m scales both terms of the charge equation that it appears in, so with unrounded capacitors each group's noise power is its power at m = 1 over m; ``checker/test_check_sizing.py`` holds that at m = 3 and 5 within 1e-9. Only the roundings of the drawn capacitors move the figure. Over m = 4 to 59 of every section of lpf9n, hpf11n and the lpf5 cases at r = 0.990, 0.999 and 0.99997, they moved the dynamic range by 0.047 dB at most (a probe run on 2026-12-24, not a test). Each pair that the search draws holds this: a drawn dynamic range more than 0.25 dB from the unrounded one stops the checker, as a check that cannot decide. Without the pruning the search drew 210000 pairs on hpf11n sized with the planted fault below, in 100 s.
 
 The least m for rule 3 alone and the search for a smaller total take the noise on the coarsest grid on which every integral converges, from 2^12 intervals up by factors of 4 to 2^20, and the search decides a dynamic range within 0.001 dB under the limit or above it on 2^20 intervals. On a fixed grid of 2^12 intervals the checker stopped with an internal error on ``tests/cases/lpf5_sharper.filter``, whose D3 lies at r = 0.995; its quantised result now passes, and an integral that does not converge on 2^20 intervals still stops the checker.
 
