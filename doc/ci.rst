@@ -41,5 +41,9 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - commit 278ea2f: tcltest (213) and pytest (163), the checker on one BLAS thread, both filters sized, quantised and checked with the N2/D5 table at m = 22 and 4 and every op-amp network, tiles sign-off and pair sigma as above
      - 255.0
      - 242.5
+   * - 2026-12-24
+     - commit acba878: tcltest (219) and pytest (182), the checker's search for a smaller total in every quantised section and next section, tiles sign-off and pair sigma as above
+     - 293.5
+     - 273.8
 
 tcl, tcllib, numpy and pytest were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.

@@ -827,7 +827,7 @@ The least m for rule 3 alone and the search for a smaller total take the noise o
 
 The planted fault ``tests/faults/linf_min_max.patch`` makes the tool scale to the smallest refined lobe of each response instead of the largest. ``signoff/tiles.toml`` applies it to a copy of the project, rebuilds the two sizing results and expects ``make check-sizing`` to fail with a message that contains ``from the filter input is``. On a copy with the patch applied, the checker reports the message above for lpf9n and a vout peak of 3.027 at N6/D4 for hpf11n.
 
-Four single-token changes to the tool once changed an output that no test held. Each was applied to a copy of the project at commit 58fe640 and run through ``make test`` and ``make sizing check-sizing`` on 2026-12-24; the copy without a change passed both:
+Four single-token changes to the tool once changed an output that no test held. Each was applied to a copy of the project at commit 58fe640 and run through ``make test`` and ``make sizing check-sizing`` on 2026-12-24; the copy without a change passed both. The first change was run again with the checker of commit acba878 and gave the same messages:
 
 .. list-table::
    :header-rows: 1
