@@ -1968,15 +1968,16 @@ def rule_3_text(kind, noise):
     return f"rule 3 ({output} at {noise[output]['dynamic_range_db']:.3f} dB)"
 
 
-def rules_broken(kind, normalised, multipliers, group, basis, grid):
+def rules_broken(kind, normalised, multipliers, group, basis, grid, drawings=None):
     """Rules 1 and 2 of one group that the section breaks with the given multipliers, and
-    rule 3 with a noise grid."""
+    rule 3 with a noise grid; drawings, where given, are the section's at the multipliers."""
     names = present_groups(kind, normalised)[group]
     broken = []
     name, units = least_capacitor({name: multipliers[group] * normalised[name] for name in names})
     if units < QUANTISE_RULES["least_units"] - UNIT_SLACK:
         broken.append(f"rule 1 ({name} at {units:.4f} units)")
-    drawings = draw_section(kind, normalised, multipliers, basis.model, basis.unit_size)
+    if drawings is None:
+        drawings = draw_section(kind, normalised, multipliers, basis.model, basis.unit_size)
     fewest = fewest_whole_under_trim({name: drawings[name] for name in names})
     if fewest and fewest[1] < QUANTISE_RULES["least_whole_with_trim"]:
         broken.append(f"rule 2 ({fewest[0]} has {fewest[1]} whole units under a trimmed unit)")
@@ -2035,9 +2036,9 @@ def meets_rules(kind, normalised, multipliers, basis, grid, unrounded=None):
     the coarse grid and, within SCAN_MARGIN_DB of the limit or above it, decided on grid.
     With the unrounded powers of each group, a scanned dynamic range more than ROUNDING_DB
     away from theirs stops the check."""
-    if any(rules_broken(kind, normalised, multipliers, group, basis, None) for group in multipliers):
-        return False
     drawings = draw_section(kind, normalised, multipliers, basis.model, basis.unit_size)
+    if any(rules_broken(kind, normalised, multipliers, group, basis, None, drawings) for group in multipliers):
+        return False
     farads = section_farads(normalised, drawings, basis.model, basis.unit_size, "typical")
     scanned = scanned_noise(kind, farads)[SECTION_OUTPUT[kind]]["dynamic_range_db"]
     if unrounded is not None:

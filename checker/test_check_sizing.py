@@ -142,12 +142,16 @@ def run_checker(description, result):
     return process.returncode, process.stdout + process.stderr
 
 
+def run_tool(*command):
+    """One of the sizing tools run with tclsh from the project's root; it must exit 0."""
+    process = subprocess.run(["tclsh", *command], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
+
+
 @pytest.fixture(scope="session")
 def sizing_path(tmp_path_factory):
     directory = tmp_path_factory.mktemp("sizing")
-    process = subprocess.run(["tclsh", "sizing/size", "tests/cases/lpf5.filter", str(directory)],
-                             cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert process.returncode == 0, f"sizing/size failed:\n{process.stdout}\n{process.stderr}"
+    run_tool("sizing/size", "tests/cases/lpf5.filter", str(directory))
     path = directory / "lpf5.json"
     assert path.is_file(), f"sizing/size wrote no {path}"
     return path
@@ -348,13 +352,9 @@ def quantised(sizing_path):
     last = [section for section in sections if section["kind"] == "biquad"][-1]
     middle = next(section for section in sections[:-1] if section["kind"] == "biquad")
     table, middle_table = directory / "table.json", directory / "middle.json"
-    commands = [["sizing/quantise", str(sizing_path), str(directory)]]
+    run_tool("sizing/quantise", str(sizing_path), str(directory))
     for section, path in ((last, table), (middle, middle_table)):
-        commands.append(["sizing/quantise", "--section", f"A:{section['zero']}/{section['pole']}",
-                         str(sizing_path), str(path)])
-    for command in commands:
-        process = subprocess.run(["tclsh"] + command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-        assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
+        run_tool("sizing/quantise", "--section", f"A:{section['zero']}/{section['pole']}", str(sizing_path), str(path))
     return {"result": directory / "lpf5.quantised.json", "table": table, "section": last,
             "middle_table": middle_table, "middle": middle, "next": sections[middle["position"]]}
 
@@ -600,19 +600,14 @@ def sharp(tmp_path_factory):
     """lpf5_sharp sized, with the table of the last biquad of each form and what the
     checker needs to read them."""
     directory = tmp_path_factory.mktemp("sharp")
-    commands = [["sizing/size", str(SHARP), str(directory)]]
     path = directory / "lpf5_sharp.json"
     tables = {form: directory / f"form_{form}.json" for form in ("A", "B")}
-    process = subprocess.run(["tclsh"] + commands[0], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert process.returncode == 0, f"sizing/size failed:\n{process.stdout}\n{process.stderr}"
+    run_tool("sizing/size", str(SHARP), str(directory))
     result = json.loads(path.read_text())
     sections = {form: result["forms"][form]["best"]["sections"][-1] for form in tables}
     for form, table in tables.items():
         section = sections[form]
-        command = ["sizing/quantise", "--section", f"{form}:{section['zero']}/{section['pole']}", str(path),
-                   str(table)]
-        process = subprocess.run(["tclsh"] + command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-        assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
+        run_tool("sizing/quantise", "--section", f"{form}:{section['zero']}/{section['pole']}", str(path), str(table))
     held = (check_sizing.parse_description(str(SHARP)), check_sizing.read_result(result),
             check_sizing.read_kit_model(os.environ.get("PDK_ROOT", "")),
             check_sizing.read_unit_row(check_sizing.CELL_TABLE))
@@ -639,8 +634,9 @@ def other_pair(sharp, form, multipliers):
         m1 = next((m for m in range(4, 200)
                    if check_sizing.meets_rules("biquad", normalised, {"1": m, "2": m2}, basis, grid)), None)
         pair = {"1": m1, "2": m2}
-        if m1 is not None and pair != multipliers and not check_sizing.meets_rules("biquad", normalised, {"1": m1, "2": m2 - 1},
-                                                                basis, grid):
+        if m1 is None or pair == multipliers:
+            continue
+        if not check_sizing.meets_rules("biquad", normalised, {"1": m1, "2": m2 - 1}, basis, grid):
             return pair
     raise AssertionError(f"form {form}: no other pair up to m2 = 12")
 
@@ -784,9 +780,8 @@ def test_sharper_pole_scans_a_finer_grid(tmp_path, monkeypatch):
     result passes, and with 2^12 as the finest grid the scan stops."""
     case = CASES / "lpf5_sharper.filter"
     path = tmp_path / "lpf5_sharper.json"
-    for command in (["sizing/size", str(case), str(tmp_path)], ["sizing/quantise", str(path), str(tmp_path)]):
-        process = subprocess.run(["tclsh"] + command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-        assert process.returncode == 0, f"{' '.join(command)} failed:\n{process.stdout}\n{process.stderr}"
+    run_tool("sizing/size", str(case), str(tmp_path))
+    run_tool("sizing/quantise", str(path), str(tmp_path))
     quantised = tmp_path / "lpf5_sharper.quantised.json"
     process = subprocess.run([sys.executable, str(CHECKER), str(case), str(path), "--quantised", str(quantised)],
                              capture_output=True, text=True, timeout=300)
