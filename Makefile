@@ -12,18 +12,38 @@ export OPENBLAS_NUM_THREADS := 1
 # the section that is drawn, held equal to blocks/tables/n2d5_form_a.json by the sign-off
 SECTION_TABLE := build/sizing/n2d5_form_a.json
 
-.PHONY: all layouts figures sizing check-sizing test signoff pair-sigma switch-op mirror-step clean
+# the arrays of the section's two charge groups, drawn from the committed table
+ARRAY_TABLE := blocks/tables/n2d5_form_a.json
+ARRAY_CELLS := $(foreach cell,mim_unit mim_dummy_top guard_ring_half guard_ring_corner,build/mag/$(cell).mag)
+ARRAYS := array_g1 array_g2
 
-all: layouts sizing
+.PHONY: all layouts arrays array-wiring figures sizing check-sizing test signoff pair-sigma switch-op mirror-step clean
+
+all: layouts arrays sizing
 
 layouts: $(LAYOUTS)
 
 build/mag/%.mag: cells/library $(wildcard cells/*.tcl) cells/draw
 	cells/draw $* build/mag
 
-# pictures of every cell for doc/tiles.rst, committed with the script that renders them
-figures: layouts
+arrays: $(ARRAYS:%=build/mag/%.mag) $(ARRAYS:%=build/tiler/%.spice)
+
+build/mag/array_g%.mag: $(ARRAY_TABLE) $(ARRAY_CELLS) tiler/array.tcl tiler/draw.tcl tiler/place tiler/tile
+	tiler/tile $< $* array_g$* build/mag
+
+build/tiler/array_g%.spice: $(ARRAY_TABLE) tiler/netlist
+	@mkdir -p build/tiler
+	tclsh tiler/netlist $< $* array_g$* $@
+
+# port-to-port wiring capacitance of both arrays from Magic's extraction, for doc/tiles.rst
+array-wiring: arrays
+	signoff extract signoff/tiles.toml $(ARRAYS)
+	for array in $(ARRAYS); do tclsh tiler/wiring.tcl build/extracted/$$array.spice || exit 1; done
+
+# pictures of every cell and both arrays for doc/tiles.rst, committed with the script that renders them
+figures: layouts arrays
 	$(PYTHON_EXE) doc/render_cells.py build/mag doc/figures
+	$(PYTHON_EXE) doc/render_cells.py build/mag doc/figures $(ARRAYS)
 
 sizing: $(SIZING) $(QUANTISED) $(SECTION_TABLE)
 
@@ -52,7 +72,7 @@ test:
 	python3 -m pytest -q -p no:cacheprovider checker || status=1; \
 	exit $$status
 
-signoff: layouts
+signoff: layouts arrays
 	signoff run signoff/tiles.toml
 
 # the pair bench's mismatch samples of the last sign-off run against the figure of the gate area

@@ -18,9 +18,12 @@ A procedure NAME is split as in the PDK's own generators. ``leaf::NAME_defaults`
    * - procedure
      - parameters (um unless given)
      - refused
-   * - mim_unit, mim_dummy
+   * - mim_unit
      - w, l of the cap
      - under 1 (capm.1) or over 30 (the largest of the PDK's generator)
+   * - mim_dummy
+     - w, l of the cap, strap (right or top)
+     - w or l as for mim_unit, any other strap
    * - switch_pair
      - wn, wp (finger widths), l
      - wn or wp under 0.6, which holds a contact row, l under 0.5
@@ -42,7 +45,7 @@ The least length of 0.5 um is that of the g5v0d10v5 devices in the PDK.
 Extraction
 ----------
 
-Cells with MOS devices (switch_pair, mirror, mirror_p, mirror_x2, diff_pair and diff_pair_x2) are extracted with wire resistance, ``parasitics = "rc"`` in ``signoff/tiles.toml``. The MIM cells and the guard-ring cells contain no MOS device and keep capacitance alone (``"c"``), because Magic's resistance extraction can fail on cells with no MOS.
+Cells with MOS devices (switch_pair, mirror, mirror_p, mirror_x2, diff_pair and diff_pair_x2) are extracted with wire resistance, ``parasitics = "rc"`` in ``signoff/tiles.toml``. The MIM cells, the arrays and the guard-ring cells contain no MOS device and keep capacitance alone (``"c"``), because Magic's resistance extraction can fail on cells with no MOS.
 
 MIM unit
 --------
@@ -105,7 +108,7 @@ Area and routing
 MIM dummy
 ---------
 
-``mim_dummy`` has the plates, contact and metal4 of ``mim_unit``. Its top plate is strapped down to the bottom plate by a via3 on a metal3 and metal4 tab 0.2 um outside the cap edge on the right-hand side, so both plates are on vss. The tab lies beyond the 0.08 um that capm.5 keeps between the cap and via3.
+``mim_dummy`` has the plates, contact and metal4 of ``mim_unit``. Its top plate is strapped down to the bottom plate by a via3 on a metal3 and metal4 tab 0.2 um outside the cap edge, so both plates are on vss. The tab lies beyond the 0.08 um that capm.5 keeps between the cap and via3. The parameter ``strap`` puts the tab on the right-hand side (``right``, the default) or centred above the cap (``top``). ``mim_dummy_top`` is the second, which the arrays use, because a tab on the side would bring metal3 within 1.34 um of the next column's cap at the array pitch.
 
 .. list-table::
    :header-rows: 1
@@ -491,10 +494,340 @@ The thick-oxide marker and the p+ implant that Magic adds in the GDS reach 0.185
 
 ``tests/ring.test`` draws a ring of 3 x 4 segments (a 19.8 x 26.4 um box) from the procedure. Magic's full rules find no error in the flattened ring, and the PDK's KLayout deck finds none in its GDS. The tap, li and metal1 each merge into one shape with one hole, and the hole is exactly the box. signoff's lvs refuses these three cells because their schematics hold no device, so they stay open in ``signoff/pending`` with a reason that starts with 'tool:'. In its place, the test extracts each cell and the 3 x 4 ring in Magic and requires one port, ring, and no device.
 
+Capacitor arrays
+----------------
+
+The tiler draws the units of one charge group of a quantised table as a common-centroid array, with a ring of dummies and a closed guard ring, and writes the array's netlist by separate code. ``make arrays`` draws the two charge groups of the committed N2/D5 form-A table (``blocks/tables/n2d5_form_a.json``) as ``array_g1`` (C10, C11, C13) and ``array_g2`` (C20, C21, C22, C23), exactly as the section will draw them::
+
+   tiler/tile TABLE GROUP NAME OUTDIR      # NAME.mag, NAME.gds and NAME.placement
+   tclsh tiler/netlist TABLE GROUP NAME OUT.spice
+
+``tiler/array.tcl`` holds the placement and the list of shapes in plain Tcl, so that the placer runs and is tested without Magic, and ``tiler/draw.tcl`` paints that list in Magic. The whole units are instances of ``mim_unit`` and the dummies of ``mim_dummy_top``. Each trimmed unit is a cell of its own (``NAME_cNN_trim``), painted by the mim_unit procedure at the table's w and l. The guard ring is drawn by ``leaf::guard_ring_around`` from ``guard_ring_half`` segments and ``guard_ring_corner``. The tiler reads the table before Magic starts, and both the tiler and the netlist writer stop with a message that names the table, the group and the capacitor for a missing or garbled table, a missing group, a whole count that is negative, zero or not an integer, a trimmed unit larger than the unit, a group of more than 5 capacitors, and a group of more than 1024 units. The layout is written to a scratch folder and moved into place only after Magic has finished, so a failed run leaves the last good views alone.
+
+Site grid
+~~~~~~~~~
+
+The active sites form a grid of columns by an even number of rows, inside one ring of dummy sites. Rows come in pairs that face each other across a top gap, which holds the top-plate tracks on metal5, and pairs are parted by a bottom gap, which holds the bottom-plate vias. The upper row of a pair is the lower row turned by 180 degrees, so the whole grid is point-symmetric about its centre. Of all grids that hold the group, the tiler takes the one with the least bounding area, then the squarer one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dimension
+     - value (um)
+     - set by
+   * - column pitch
+     - 6.6
+     - metal3 of another capacitor 1.34 um from the cap (capm.11), beyond the 0.2 um plate margin, which needs 6.54
+   * - bottom gap
+     - 1.8
+     - via2 0.1 um from its own cap (capm.8) in a metal3 tab 0.45 um deep, and 1.34 um from the tab to the next cap
+   * - top gap
+     - 0.25 + 3.2 n - 1.6 + 0.25, 8.5 for three capacitors and 11.7 for four
+     - one metal5 track of 1.6 um at 1.6 um spacing (met5.1, met5.2) for each capacitor, 0.25 um clear of the plates
+   * - row pair
+     - 2 x 5 + top gap + 1.8, 20.3 and 23.5
+     -
+
+The capm.2a spacing of 0.84 um and the 1.2 um that the PDK's KLayout deck keeps between bottom plates (capm.2b) are both met at this pitch.
+
+Placement
+~~~~~~~~~
+
+Sites are paired with their mirror image through the centre, and the pairs are sorted by distance from the centre in pitches, then by angle. Each capacitor's whole units fill pairs, so its centroid lies on the centre. Units without a partner of their own capacitor are placed first, on the pairs nearest the centre: a trimmed unit with the odd whole unit of the same capacitor, then trimmed units with each other or with an odd whole unit, then the remaining odd whole units, and a last single unit with a dummy. Because the row count is even, no site is its own mirror, so there is no centre site. The remaining pairs are dealt out from the centre outwards, each to the capacitor that is furthest behind its share of the pairs dealt so far, so every capacitor has its share of every distance from the centre. Free sites go to the outermost pairs and hold dummies.
+
+``tiler/tile`` prints the placement report and writes it to ``NAME.placement``. For each capacitor it gives the centroid offset from the centre (dx, dy, in column pitches and in mean row pitches, weighted by the drawn units, so a trimmed unit counts by its fraction) and the mean distance of its units from the centre (disp), beside the same figures for a plain row-by-row placement of the same counts from the lower left. The figures below are those of ``make arrays`` on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - capacitor
+     - units
+     - dx, dy
+     - disp
+     - dx, dy, row by row
+     - disp, row by row
+   * - array_g1
+     - C10
+     - 22
+     - 0.000, 0.000
+     - 3.837
+     - -0.364, -3.849
+     - 4.853
+   * - array_g1
+     - C11
+     - 38 + trimmed
+     - -0.008, -0.006
+     - 3.709
+     - 0.133, -0.887
+     - 2.906
+   * - array_g1
+     - C13
+     - 38 + trimmed
+     - 0.008, 0.006
+     - 3.865
+     - 0.074, 3.022
+     - 4.095
+   * - array_g2
+     - C20
+     - 178 + trimmed
+     - 0.002, -0.001
+     - 6.600
+     - -0.061, -2.504
+     - 6.234
+   * - array_g2
+     - C21
+     - 4
+     - 0.000, 0.000
+     - 6.269
+     - -4.000, 2.145
+     - 9.017
+   * - array_g2
+     - C22
+     - 46 + trimmed
+     - -0.004, 0.002
+     - 6.535
+     - -0.522, 3.306
+     - 6.099
+   * - array_g2
+     - C23
+     - 49 + trimmed
+     - 0.004, 0.003
+     - 6.391
+     - 0.926, 5.652
+     - 7.891
+
+Every centroid lies within 0.01 pitch of the centre, where row by row puts them up to 5.7 pitches off. The mean distances of the capacitors of a group differ by at most 4.2% in group 1 and 5.3% in group 2, so no capacitor is a block of its own. The remaining offsets come from the trimmed units and the odd units, which share pairs with another capacitor.
+
+The maps below show the arrays from the top row down. Capitals are whole units, small letters trimmed units and dots dummies. In array_g1 A is C10, B is C11 and C is C13, and in array_g2 A is C20, B is C21, C is C22 and D is C23.
+
+array_g1, 10 x 10 active sites::
+
+   . . . . . . . . . . . .
+   . C B A B A C A C C B .
+   . A C C B A C A B B C .
+   . B B B C B C B A C A .
+   . B C C B C B A B B C .
+   . C B A A B c C C C B .
+   . B C C C b B A A B C .
+   . C B B A B C B C C B .
+   . A C A B C B C B B B .
+   . C B B A C A B C C A .
+   . B C C A C A B A B C .
+   . . . . . . . . . . . .
+
+array_g2, 20 x 14 active sites::
+
+   . . . . . . . . . . . . . . . . . . . . . .
+   . A A A C B A A A C A D A A A D A A D A D .
+   . A A A C A A C A A A C A A A C D A A C C .
+   . A D A A D C A D A A D D A A A A A D A D .
+   . A D C D A C A A A A D A C C A D A A A A .
+   . A A A A A A A C A D A A A B A D C C A C .
+   . A D A D D A C D A C A A A A C A A C A A .
+   . A A A A D A A C D c D A A A A A A A A C .
+   . C A A A A A A A A d a D C A A D A A A A .
+   . A A C A A C A A A A C A D C A D D A D A .
+   . C A C C D A B A A A D A C A A A A A A A .
+   . A A A A D A C C A D A A A A C A D C D A .
+   . D A D A A A A A D D A A D A C D A A D A .
+   . C C A A D C A A A C A A A C A A C A A A .
+   . D A D A A D A A A D A C A A A B C A A A .
+   . . . . . . . . . . . . . . . . . . . . . .
+
+.. image:: figures/array_g1.png
+
+.. image:: figures/array_g2.png
+
+Wiring
+~~~~~~
+
+Every site has the same bottom-plate connection. A metal3 tab below the cap (above it in an upper row) carries a via2 into the bottom gap, and a via1 beside it drops to a metal1 strap that runs under the site's own cap to the capacitor's metal2 track. Each row has one metal2 track for each capacitor in it and one for vss, all under the row's caps. The metal2 tracks therefore lie under the bottom plates, which shield them from every top plate, and the metal1 straps cross the other tracks without touching them. The tracks run out to the left, through the ring, to one metal3 collector for each capacitor outside the ring, and the vss track drops to the ring's metal1 through a via1.
+
+Each top plate leaves its cap on a metal4 strap 1.2 um wide into the top gap of its pair, where a via4 meets the capacitor's metal5 track. The lower row takes the left part of the site and the upper row the right part, so the two rows' straps never meet. The top gap of a pair holds one metal5 track for each capacitor in either of its rows, and nothing else but the dummies' straps, so no bottom-plate wire lies under a top track. The tracks run out to the right, over the ring, to one metal4 collector for each capacitor. A trimmed unit sits at the centre of its site, and the tiler paints the whole unit's metal3 outline under it, so its vias and its neighbours' spacing are those of a whole unit, and a metal4 bridge joins its top plate to the site's strap.
+
+Each collector is a port on the array's edge, labelled over its whole length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - cNN_top
+     - metal4, at the right
+     - top plate of capacitor CNN, the plate that faces the virtual ground
+   * - cNN_bottom
+     - metal3, at the left
+     - bottom plate of capacitor CNN
+   * - vss
+     - metal1
+     - guard ring and both plates of every dummy
+
+The port order is that of the netlist: each capacitor's top and bottom in the table's order, then vss. ``tiler/netlist`` writes one sky130_fd_pr__cap_mim_m3_1 instance for each drawn unit, the trimmed units at their own w and l, and no m= or mult=. It leaves the dummies out, because both their plates are on vss and signoff's lvs drops shorted devices.
+
+Ratio bench
+~~~~~~~~~~~
+
+``benches/array.sp`` holds one copy of each array for each capacitor. In a copy, every top plate sits at vcm (vdd/2) through one ammeter, as in the phase in which the group's op-amp integrates, one bottom plate is driven by 1 V at 1 kHz and the others sit at vcm. The charge that reaches the top plates gives the capacitor (``cNN_ff``), so it holds the wiring from the driven bottom plate to every top plate of the group. ``tiler/ratio.tcl``, the bench's post-processing, reads ``cNN_ff`` from the run's log and prints ``ratio_error_pct`` for every capacitor but C10 and C20: its ratio to the group's integrating capacitor (C10 or C20) against the ratio of drawn units at the typical corner in the table, in percent. It fails on a missing log, a missing or repeated capacitor, or a capacitance that is not a positive number.
+
+The table gives the figures of ``signoff run signoff/tiles.toml`` on the extracted arrays (run of 2026-12-24). The row array_ratio (+-0.5%) is met at all three corners, the worst being C21 with 0.230% at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - drawn units
+     - tt (fF)
+     - ss_cold (fF)
+     - ff_hot (fF)
+     - ratio error tt (%)
+     - ratio error ss_cold (%)
+     - ratio error ff_hot (%)
+   * - C10
+     - 22
+     - 1224.2
+     - 1406.9
+     - 1057.9
+     -
+     -
+     -
+   * - C11
+     - 38.6377
+     - 2150.6
+     - 2471.7
+     - 1858.2
+     - 0.024
+     - 0.036
+     - 0.013
+   * - C13
+     - 38.6377
+     - 2150.2
+     - 2471.3
+     - 1857.8
+     - 0.006
+     - 0.020
+     - -0.008
+   * - C20
+     - 178.8240
+     - 9948.6
+     - 11433.4
+     - 8596.4
+     -
+     -
+     -
+   * - C21
+     - 4
+     - 222.97
+     - 256.18
+     - 192.73
+     - 0.197
+     - 0.170
+     - 0.230
+   * - C22
+     - 46.3530
+     - 2581.6
+     - 2967.0
+     - 2230.7
+     - 0.109
+     - 0.111
+     - 0.109
+   * - C23
+     - 49.5669
+     - 2759.9
+     - 3171.8
+     - 2384.8
+     - 0.084
+     - 0.084
+     - 0.085
+
+Every capacitor carries 2.4 to 2.5 fF of wiring between its own plates for each unit (54.5 fF for the 22 units of C10 and 449.2 fF for the 179 of C20), which the ratios of whole units cancel. Where on the unit this wiring lies was not broken down. C21 is 0.2% high because the wiring from its bottom plates to the other capacitors' top plates, 1.06 fF, is 0.5% of its 212 fF, against 13.7 fF or 0.14% for C20. The trimmed units move the drawn ratios by under 0.02% between the cap corners (the table gives C11 38.6377 units at typical and 38.6435 with high caps).
+
+Second calculation
+~~~~~~~~~~~~~~~~~~
+
+At tt, one capacitor of each group from its unit count, the PDK's formula C = Ca (w + dw)(l + dw) with Ca = 2 fF/um2 and dw = 0.15 um (53.045 fF for a unit), and the wiring capacitance of the extraction from its bottom port to each top port of the group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - units
+     - devices (fF)
+     - wiring to the top ports (fF)
+     - sum (fF)
+     - bench (fF)
+   * - C11
+     - 38 x 53.045 + 4.115 x 4.11 x 2
+     - 2049.54
+     - 95.23 + 2.27 + 3.56 = 101.06
+     - 2150.60
+     - 2150.60
+   * - C20
+     - 178 x 53.045 + 4.675 x 4.675 x 2
+     - 9485.72
+     - 449.15 + 0.57 + 3.16 + 9.98 = 462.86
+     - 9948.58
+     - 9948.58
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+``make array-wiring`` extracts both arrays with ``signoff extract`` and prints, with ``tiler/wiring.tcl``, the wiring capacitance between every pair of ports, summed over the extracted netlist's capacitors. The figures below are those of the extraction of ``signoff run signoff/tiles.toml`` of 2026-12-24, in fF.
+
+array_g1::
+
+                    c10_top  c10_bottom     c11_top  c11_bottom     c13_top  c13_bottom         vss
+   c10_top                -      54.531      64.066       2.269      28.085       2.423      40.450
+   c10_bottom        54.531           -       0.929      79.738       1.786      32.702      58.840
+   c11_top           64.066       0.929           -      95.229      81.854       1.812      31.676
+   c11_bottom         2.269      79.738      95.229           -       3.563     110.000      78.003
+   c13_top           28.085       1.786      81.854       3.563           -      96.432      53.560
+   c13_bottom         2.423      32.702       1.812     110.000      96.432           -     138.010
+   vss               40.450      58.840      31.676      78.003      53.560     138.010           -
+
+array_g2::
+
+                    c20_top  c20_bottom     c21_top  c21_bottom     c22_top  c22_bottom     c23_top  c23_bottom         vss
+   c20_top                -     449.150      55.137       0.645      97.295       5.733     106.920       6.008     176.720
+   c20_bottom       449.150           -       0.569      55.887       3.160     162.470       9.976     121.420     324.250
+   c21_top           55.137       0.569           -       9.729      49.675       0.173       7.498       0.143      12.194
+   c21_bottom         0.645      55.887       9.729           -       0.137      46.662       0.281       5.298      15.164
+   c22_top           97.295       3.160      49.675       0.137           -     114.010     114.440       1.138      53.902
+   c22_bottom         5.733     162.470       0.173      46.662     114.010           -       2.869     157.080     122.800
+   c23_top          106.920       9.976       7.498       0.281     114.440       2.869           -     123.310      90.086
+   c23_bottom         6.008     121.420       0.143       5.298       1.138     157.080     123.310           -     238.750
+   vss              176.720     324.250      12.194      15.164      53.902     122.800      90.086     238.750           -
+
+The couplings between one capacitor's top plate and another's bottom plate are 0.9 to 3.6 fF in array_g1 and 0.1 to 10.0 fF in array_g2, at most 0.4% of the smaller capacitor of the pair. The largest, 10.0 fF from c20_bottom (vout) to c23_top, lies between two nodes that the section joins without a switch, and the bench counts it in C20. Top plates couple to each other through the metal5 tracks, and bottom plates through the metal2 tracks. Top plates sit at the virtual ground or at vcm in each phase, and bottom plates are always driven, so these couplings load their nodes without carrying signal charge onto a virtual ground.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - sites, ring included
+     - area (um2)
+   * - array_g1
+     - 12 x 12
+     - 11791
+   * - array_g2
+     - 22 x 16
+     - 31192
+
+The areas are those of ``signoff run signoff/tiles.toml`` of 2026-12-24, the GDS bounding box with the collectors.
+
+Tests
+~~~~~
+
+``tests/tiler.test`` places the groups of ``tests/cases/tiler_small.json`` (one to four capacitors with counts 1, 2, 3, 4 and 7, odd and even totals, with and without trimmed units) and requires every capacitor with two or more units within half a pitch of the centre, every unit placed once and the ring all dummies. Two groups are checked against a hand calculation of the centroid and the mean distance. It draws one group in Magic and holds its port labels to the netlist writer's subcircuit, runs every refused table through ``tiler/tile`` and ``tiler/netlist`` and requires a message and no layout, and checks the ratio post-processing with errors of +-0.501% and +0.490% and -0.487% on a hand-made table, and the wiring report against hand sums. The structure check of the dummy ring, the guard ring and the centroids on the GDS is not built yet and stays open in ``signoff/pending``.
+
 Sign-off
 --------
 
-``signoff run signoff/tiles.toml`` judges the eleven cells of the table. On the run of 2026-12-24 every cell passed drc and pex, and every cell but the three guard-ring cells passed lvs. Those three stay open with a 'tool:' reason, as given in the guard-ring section. The array_ratio row stays open until the tiler and its test array exist. The verdict was SIGNOFF OPEN.
+``signoff run signoff/tiles.toml`` judges the twelve cells of the table and the two arrays. On the run of 2026-12-24 every cell passed drc and pex, and every cell but the three guard-ring cells passed lvs. Those three stay open with a 'tool:' reason, as given in the guard-ring section. The array_ratio row was met at all three corners. The verdict was SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -504,6 +837,8 @@ Sign-off
    * - mim_unit
      - 29.16
    * - mim_dummy
+     - 32.94
+   * - mim_dummy_top
      - 32.94
    * - switch_pair
      - 86.42
@@ -523,10 +858,14 @@ Sign-off
      - 3.19
    * - guard_ring_corner
      - 0.76
+   * - array_g1
+     - 11791
+   * - array_g2
+     - 31192
 
 The areas are those of the GDS bounding box, with the implants that Magic adds.
 
 Pictures
 --------
 
-``doc/figures/`` holds a picture of every cell, named after it (for example ``doc/figures/diff_pair.png``). They were rendered from the GDS in ``build/mag/`` with the PDK's KLayout layer colours by ``doc/render_cells.py`` (``make figures``), run with ``$PYTHON_EXE``.
+``doc/figures/`` holds a picture of every cell and of both arrays, named after it (for example ``doc/figures/diff_pair.png``). They were rendered from the GDS in ``build/mag/`` with the PDK's KLayout layer colours by ``doc/render_cells.py`` (``make figures``), run with ``$PYTHON_EXE``.

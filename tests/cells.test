@@ -54,10 +54,10 @@ proc signoff_cells {path} {
     return [regexp -all -inline {[a-z0-9_]+} $list]
 }
 
-test cells-0 {the sign-off judges exactly the cells of the library table} -body {
+test cells-0 {the sign-off judges exactly the cells of the library table and the two arrays} -body {
     set judged [signoff_cells [file join $root signoff tiles.toml]]
-    list [lsort $judged] [llength $cells]
-} -result [list [lsort $cells] 11]
+    list [lsort [lsearch -all -inline -not -glob $judged array_*]] [lsearch -all -inline -glob $judged array_*] [llength $cells]
+} -result [list [lsort $cells] {array_g1 array_g2} 12]
 
 foreach cell $cells {
     test cells-draw-$cell "$cell draws in batch magic" -body {

@@ -7,11 +7,11 @@ Devices are sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 at 3.3
 ## Set-up
 
 ```
-make          # every layout and netlist and the sizing of the 9th-order LPF(N), under build/
+make          # every layout and netlist, the N2/D5 capacitor arrays and the sizing of the 9th-order LPF(N), under build/
 make test     # every test
 ```
 
-`make sizing` sizes both filters of `tests/fixtures/` (the 9th-order LPF(N) and the 11th-order HPF(N)) into `build/sizing/`, and `make check-sizing` holds both results to the independent checker. `make signoff` runs the sign-off configurations in `signoff/`.
+`make sizing` sizes both filters of `tests/fixtures/` (the 9th-order LPF(N) and the 11th-order HPF(N)) into `build/sizing/`, and `make check-sizing` holds both results to the independent checker. `make arrays` tiles the two charge groups of the committed N2/D5 table (`blocks/tables/n2d5_form_a.json`) into `build/mag/array_g1.mag` and `array_g2.mag` and writes their netlists into `build/tiler/`. `make signoff` runs the sign-off configurations in `signoff/`.
 
 ## Tools
 
@@ -37,6 +37,7 @@ The PDK is found through `PDK_ROOT`, which must hold `sky130A`.
 | `sizing/` | the cascade sizing tool (Tcl package and the command `sizing/size`) |
 | `checker/` | the numpy checker of the sizing results and its pytest tests |
 | `cells/` | one Magic Tcl drawing script and one SPICE subcircuit per leaf cell |
+| `tiler/` | the common-centroid MIM array tiler, its netlist writer and the array bench's post-processing |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | tcltest suites with `cases/`, `fixtures/` and `faults/` |
