@@ -9,6 +9,7 @@ namespace eval tiler_test {
 }
 source [file join $tiler_test::root tiler array.tcl]
 source [file join $tiler_test::root tests ports.tcl]
+source [file join $tiler_test::root tests drc.tcl]
 file delete -force $tiler_test::out
 file mkdir $tiler_test::out
 
@@ -188,6 +189,13 @@ test tiler-draw-ports "a drawn array labels the ports of its netlist, in order, 
         [file exists [file join $tiler_test::out small_g8_c80_trim.mag]] [file exists [file join $tiler_test::out small_g8.placement]]
 } -result {0 0 {} 1 1 1}
 
+# the least trimmed unit the table allows and one just under a whole unit
+test tiler-draw-drc "an array with trimmed units of 1 x 1 and 4.995 x 4.995 um is clean in both rule decks" -body {
+    tiler_test::library
+    set tile [tiler_test::run [file join $tiler_test::root tiler tile] $tiler_test::small 15 small_g15 $tiler_test::out]
+    list [lindex $tile 0] [drc_magic_errors $tiler_test::out small_g15] [drc_klayout_errors $tiler_test::out small_g15]
+} -result {0 0 0}
+
 test tiler-draw-keeps "a refused table leaves the last good layout alone" -body {
     tiler_test::library
     set mag [file join $tiler_test::out small_g8.mag]
@@ -258,7 +266,7 @@ proc tiler_test::ratio {log} {
 }
 
 test tiler-ratio-past "ratio errors just past 0.5% in both senses" -body {
-    tiler_test::ratio ratio_past.log
+    tiler_test::ratio ratio_past.txt
 } -result {0 {c11_ratio_error_pct = 0.5010
 ratio_error_pct = 0.5010
 c13_ratio_error_pct = -0.5010
@@ -267,14 +275,14 @@ c21_ratio_error_pct = 0.0000
 ratio_error_pct = 0.0000}}
 
 test tiler-ratio-inside "ratio errors just inside 0.5%" -body {
-    lrange [split [lindex [tiler_test::ratio ratio_inside.log] 1] \n] 0 3
+    lrange [split [lindex [tiler_test::ratio ratio_inside.txt] 1] \n] 0 3
 } -result {{c11_ratio_error_pct = 0.4900} {ratio_error_pct = 0.4900} {c13_ratio_error_pct = -0.4870} {ratio_error_pct = -0.4870}}
 
 foreach {case_name case_log case_pattern} {
-    garbled ratio_garbled.log {*c11 has capacitance 'nan' fF*}
-    missing ratio_missing.log {*holds no c13_ff*}
-    twice ratio_twice.log {*c21 is printed twice*}
-    no_log no_such.log {*no bench log*}
+    garbled ratio_garbled.txt {*c11 has capacitance 'nan' fF*}
+    missing ratio_missing.txt {*holds no c13_ff*}
+    twice ratio_twice.txt {*c21 is printed twice*}
+    no_log no_such.txt {*no bench log*}
 } {
     test tiler-ratio-$case_name "ratio post-processing fails on a $case_name log" -body {
         lassign [tiler_test::ratio $case_log] status message
