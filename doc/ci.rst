@@ -1,7 +1,7 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs Debian's tcl and tcllib and, from PyPI, numpy 2.4.6 and pytest 9.0.2. It checks that magic, netgen, klayout, ngspice, signoff, tclsh, python3 and patch are on the PATH and that ``PDK_ROOT`` holds sky130A, and then runs ``make test``, ``make all`` (layouts, sizing and quantisation), ``make check-sizing``, ``signoff run signoff/tiles.toml`` and ``make pair-sigma``. The sign-off run includes the planted fault linf_min_max, which rebuilds both sizing results in a copy of the project and runs the checker on them. ``make pair-sigma`` reads the pair bench's samples from that run. It prints ``signoff/pending`` at the end and fails when any step fails. A verdict of SIGNOFF OPEN passes, because every item that fails under it is listed in ``signoff/pending``.
+``.ci/run`` installs Debian's tcl and tcllib and, from PyPI, numpy 2.4.6 and pytest 9.0.2. It checks that magic, netgen, klayout, ngspice, signoff, tclsh, python3 and patch are on the PATH and that ``PDK_ROOT`` holds sky130A, and then runs ``make test``, ``make all`` (layouts, the two N2/D5 capacitor arrays with their netlists, sizing and quantisation), ``make check-sizing``, ``signoff run signoff/tiles.toml`` and ``make pair-sigma``. The sign-off run includes the planted fault linf_min_max, which rebuilds both sizing results in a copy of the project and runs the checker on them. ``make pair-sigma`` reads the pair bench's samples from that run. It prints ``signoff/pending`` at the end and fails when any step fails. A verdict of SIGNOFF OPEN passes, because every item that fails under it is listed in ``signoff/pending``.
 
 CI must end within 60 minutes on 2 cores, with at least 10 minutes to spare.
 
@@ -45,5 +45,11 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - commit acba878: tcltest (219) and pytest (182), the checker's search for a smaller total in every quantised section and next section, tiles sign-off and pair sigma as above
      - 293.5
      - 273.8
+   * - 2026-12-24
+     - commit eec83d0: tcltest (261) and pytest (182), twelve leaf cells and the arrays array_g1 and array_g2 drawn, tiles sign-off with the arrays (drc, lvs, pex and the array bench at three corners) and pair sigma as above
+     - 326.3
+     - 310.1
+
+The tiles sign-off alone, ``signoff run signoff/tiles.toml`` with both arrays, took 108.8 s wall and 120.2 s user on two pinned cores at commit eec83d0, 71 s of it the linf_min_max fault.
 
 tcl, tcllib, numpy and pytest were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.
