@@ -28,11 +28,6 @@ proc tiler::fail {message} {
     error $message {} {TILER INPUT}
 }
 
-proc tiler::whole_number {value} {
-    return [expr {[string is entier -strict $value] || ([string is double -strict $value]
-        && $value == round($value) && abs($value) < 1e9)}]
-}
-
 # one charge group of a quantised table, as a dict: unit w and l, and the capacitors in table order
 proc tiler::read_group {path group} {
     if {![file isfile $path]} {
@@ -74,10 +69,9 @@ proc tiler::read_group {path group} {
         if {[catch {dict get $entry whole} whole]} {
             tiler::fail "$path: $name has no whole count"
         }
-        if {![tiler::whole_number $whole] || $whole < 1} {
+        if {![string is entier -strict $whole] || $whole < 1} {
             tiler::fail "$path: $name of group $group has whole = $whole; the count must be a whole number of at least 1"
         }
-        set whole [expr {round($whole)}]
         set trim {}
         if {[dict exists $entry trim] && [dict get $entry trim] ne "null"} {
             set given [dict get $entry trim]
