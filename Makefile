@@ -23,12 +23,14 @@ all: layouts arrays sizing
 
 layouts: $(LAYOUTS)
 
-build/mag/%.mag: cells/library $(wildcard cells/*.tcl) cells/draw
+# static rules, so that an array's layout never goes to cells/draw; make 4.3 and later take the
+# general rule for array_g1.mag when the array rule's library cells are not built yet
+$(LAYOUTS): build/mag/%.mag: cells/library $(wildcard cells/*.tcl) cells/draw
 	cells/draw $* build/mag
 
 arrays: $(ARRAYS:%=build/mag/%.mag) $(ARRAYS:%=build/tiler/%.spice)
 
-build/mag/array_g%.mag: $(ARRAY_TABLE) $(ARRAY_CELLS) tiler/array.tcl tiler/draw.tcl tiler/place tiler/tile
+$(ARRAYS:%=build/mag/%.mag): build/mag/array_g%.mag: $(ARRAY_TABLE) $(ARRAY_CELLS) tiler/array.tcl tiler/draw.tcl tiler/place tiler/tile
 	tiler/tile $< $* array_g$* build/mag
 
 build/tiler/array_g%.spice: $(ARRAY_TABLE) tiler/netlist

@@ -10,6 +10,7 @@ namespace eval tiler_test {
 source [file join $tiler_test::root tiler array.tcl]
 source [file join $tiler_test::root tests ports.tcl]
 source [file join $tiler_test::root tests drc.tcl]
+source [file join $tiler_test::root tests placement.tcl]
 file delete -force $tiler_test::out
 file mkdir $tiler_test::out
 
@@ -101,12 +102,12 @@ test tiler-place-trim-central "trimmed units take the pairs of sites next to the
 
 # two single units facing each other across the bottom gap, 3.4 um from the centre, with a row
 # pair of 2 x 5 + 5.3 + 1.8 = 17.1 um
-test tiler-place-hand-pair "centroid and dispersion of two single units by hand" -body {
+test tiler-place-hand-pair "centroid and rms distance of two single units by hand" -body {
     set figures [tiler::figures [tiler_test::placement 6]]
     set pitch [expr {17.1 / 2}]
     list [format %.6f [dict get $figures C60 dy]] [format %.6f [dict get $figures C61 dy]] \
-        [format %.6f [dict get $figures C61 dispersion]] [format %.6f [expr {3.4 / $pitch}]]
-} -result {-0.397661 0.397661 0.397661 0.397661}
+        [format %.6f [dict get $figures C61 rms]] [format %.6f [expr {3.4 / $pitch}]]
+} -result {-0.397661 0.397661 3.400000 0.397661}
 
 # a whole unit and its 0.5-unit trim on one pair: the centroid is a third of the way out,
 # towards the whole unit
@@ -129,6 +130,145 @@ test tiler-place-rows "row-by-row placement fills from the lower left in table o
 test tiler-place-map "the text map shows the ring, whole and trimmed units" -body {
     split [tiler::map_text [tiler_test::placement 9]] \n
 } -result {{. . .} {. A .} {. a .} {. . .}}
+
+# placement report: rms distance and ratio errors
+
+proc tiler_test::table {group {title "common centroid"}} {
+    return [placement_table [tiler::report small_g$group [tiler_test::placement $group]] $title]
+}
+
+proc tiler_test::section {group {title "common centroid"}} {
+    variable root
+    set table [file join $root blocks tables n2d5_form_a.json]
+    return [placement_table [tiler::report array_g$group [tiler::place [tiler::read_group $table $group]]] $title]
+}
+
+proc tiler_test::read_case {name} {
+    variable cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# 4 x 2 sites at x = +-3.3 and +-9.9 um and y = +-3.4 um. C160's whole unit sits at (3.3, 3.4) and
+# its 0.5-unit trim at (-3.3, -3.4), so its centroid is (1.65 / 1.5, 1.7 / 1.5) = (1.1, 1.1333) um
+# and its mean square distance 22.45 um2. C161 has a single unit at (3.3, -3.4) and two pairs at
+# 9.9 um across: centroid (0.66, -0.68) um, mean square (22.45 + 4 x 109.57) / 5 = 92.146 um2.
+# C161/C160: x (1 + 6.6e-6) / (1 + 1.1e-5) - 1 = -4.400 ppm, y (1 - 6.8e-6) / (1 + 1.13333e-5) - 1
+# = -18.133 ppm, bowl (1 + 9.2146e-7) / (1 + 2.245e-7) - 1 = 0.697 ppm
+test tiler-report-hand "rms distance and the three ratio errors of a 4 x 2 array by hand" -body {
+    set placement [tiler_test::placement 16]
+    set table [tiler_test::table 16]
+    list [dict get $placement columns] [dict get $placement rows] [tiler::map_text $placement] \
+        [dict get $table C160 rms] [dict get $table C161 rms] \
+        [dict get $table C160 x] [dict get $table C161 x] [dict get $table C161 y] [dict get $table C161 bowl]
+} -result [list 4 2 ". . . . . .\n. B . A B .\n. B a B B .\n. . . . . ." 4.738 9.599 0.000 -4.400 -18.133 0.697]
+
+test tiler-report-rows "the row-by-row placement has the larger bowl error" -body {
+    set result {}
+    foreach {kind group} {table 8 section 1 section 2} {
+        set placed [lindex [placement_worst [tiler_test::$kind $group] bowl] 1]
+        set rows [lindex [placement_worst [tiler_test::$kind $group "row by row"] bowl] 1]
+        lappend result [expr {abs($rows) > abs($placed)}]
+    }
+    set result
+} -result {1 1 1}
+
+test tiler-report-one-unit "a capacitor of one unit is placed, reported and taken as the reference" -body {
+    set placement [tiler_test::placement 7]
+    set table [tiler_test::table 7]
+    set count [llength [lsearch -all [split [tiler::map_text $placement] {}] A]]
+    list [tiler_test::judge $placement] $count [dict get $table C70 units] [dict get $table C70 bowl] \
+        [expr {[dict get $table C73 bowl] != 0}]
+} -result {{} 1 1 0.000 1}
+
+# every two capacitors of both N2/D5 charge groups, under 1 ppm for the bowl and 2 ppm for a gradient
+foreach case_group {1 2} {
+    test tiler-report-section-$case_group "array_g$case_group: every ratio within 1 ppm of the bowl and 2 ppm of a gradient" -body {
+        placement_over [tiler_test::section $case_group] 1.0 2.0
+    } -result {}
+}
+
+# C2/C3 is the worst x ratio, 2.001 ppm against 2.000996 for C1/C2
+test tiler-report-past "ratios just past 2 ppm of a gradient and 1 ppm of the bowl are named" -body {
+    placement_over [placement_table [tiler_test::read_case placement_past.txt] "common centroid"] 1.0 2.0
+} -result {{C2/C3 x 2.001 ppm over 2 ppm} {C2/C3 y -2.002 ppm over 2 ppm} {C2/C3 bowl 1.002 ppm over 1 ppm}}
+
+test tiler-report-inside "ratios just inside both limits pass" -body {
+    placement_over [placement_table [tiler_test::read_case placement_inside.txt] "common centroid"] 1.0 2.0
+} -result {}
+
+# C1/C2 and C1/C3 are 0.3 and 1.5 ppm apart, given one way and the other, in two row orders
+test tiler-report-worst-orders "the worst ratio is found whichever capacitor carries it" -body {
+    set result {}
+    foreach table [list \
+            {C1 {bowl 0.0} C2 {bowl 0.3} C3 {bowl 1.5}} \
+            {C1 {bowl 0.0} C2 {bowl 1.5} C3 {bowl 0.3}} \
+            {C3 {bowl 1.5} C2 {bowl 0.3} C1 {bowl 0.0}} \
+            {C3 {bowl 0.3} C2 {bowl 1.5} C1 {bowl 0.0}}] {
+        lassign [placement_worst $table bowl] ratio value
+        lappend result $ratio [format %.6f $value]
+    }
+    set result
+} -result {C1/C3 -1.499998 C1/C2 -1.499998 C1/C3 -1.499998 C1/C2 -1.499998}
+
+foreach {case_name case_file case_pattern} {
+    garbled placement_garbled.txt {*C2 has bowl = 'nan'*}
+    missing placement_missing.txt {*unparsed line of the 'common centroid' table: 'C2 *}
+    no_table placement_no_table.txt {*no 'common centroid' table*}
+} {
+    test tiler-report-$case_name "the report reader refuses a $case_name report" -body {
+        list [catch {placement_table [tiler_test::read_case $case_file] "common centroid"} message] \
+            [string match $case_pattern $message]
+    } -result {1 1}
+}
+
+# grid and pitch
+
+# 14 and 13 units on one 5 um capacitor: 7 x 2 and 4 x 4 active sites take the same area (9 x 6.6 x
+# 2 x 13.9 and 6 x 6.6 x 3 x 13.9 um2), and the squarer 4 x 4 wins
+test tiler-grid-square "the squarer grid wins a tie of area" -body {
+    lmap group {17 18} {
+        set placement [tiler_test::placement $group]
+        list [dict get $placement columns] [dict get $placement rows]
+    }
+} -result {{4 4} {4 4}}
+
+# the bottom plate reaches 0.2 um past the cap, and metal3 of the next capacitor keeps the capm.11
+# spacing from the cap; the tiler's column space is that margin rounded up to 0.1 um
+test tiler-grid-pitch "the column pitch is the least that capm.11 allows, and group 1 of the small table is 4 x 2" -body {
+    set tech [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    set channel [open $tech]
+    set text [read $channel]
+    close $channel
+    if {![regexp {spacing \*metal3 \*mimcap ([0-9]+) [^\n]*\n[^\n]*capm\.11} $text -> spacing]} {
+        error "$tech gives no capm.11 spacing of metal3 to the cap"
+    }
+    set least [expr {5.0 + 0.2 + $spacing / 1000.0}]
+    set placement [tiler_test::placement 1]
+    set pitch [dict get $placement geometry pitch_x]
+    list [format %.2f $least] [expr {$pitch >= $least - 1e-9 && $pitch < $least + 0.1 - 1e-9}] \
+        [dict get $placement columns] [dict get $placement rows]
+} -result {6.54 1 4 2}
+
+# make in a clean copy of the sources
+
+test tiler-make-fresh "make -n arrays, figures and signoff in a clean copy send no array to cells/draw" -body {
+    set copy [file join $tiler_test::out fresh]
+    file delete -force $copy
+    foreach path [split [exec git -C $tiler_test::root ls-files -co --exclude-standard] \n] {
+        file mkdir [file join $copy [file dirname $path]]
+        file copy [file join $tiler_test::root $path] [file join $copy $path]
+    }
+    set result {}
+    foreach target {arrays figures signoff} {
+        set lines [split [exec make --no-print-directory -n -C $copy $target 2>@1] \n]
+        lappend result $target [llength [lsearch -all -regexp $lines {cells/draw array_}]] \
+            [llength [lsearch -all -regexp $lines {^tiler/tile \S+ [12] array_g[12] build/mag$}]]
+    }
+    set result
+} -result {arrays 0 2 figures 0 2 signoff 0 2}
 
 # bad tables: a message naming the input, and nothing written
 

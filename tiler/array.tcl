@@ -22,6 +22,11 @@ namespace eval tiler {
     variable ring_margin 1.0
     variable ring_segment 3.3
     variable ring_width 0.5
+
+    # variations of the report: 1 % per mm in x or y, and 1 % at 1 mm radius
+    variable gradient 1e-5
+    variable bowl 1e-8
+    variable balance_swaps 10000
 }
 
 proc tiler::fail {message} {
@@ -187,15 +192,15 @@ proc tiler::key_less {a b} {
     return 0
 }
 
-# site offsets from the array centre, in pitches (the mean row pitch in y)
-proc tiler::offset {geometry centre i j} {
+# centre of site i j from the array centre, in um
+proc tiler::position {geometry centre i j} {
     lassign $centre xc yc
     set x [expr {[tiler::site_x $geometry $i] + [dict get $geometry w] / 2.0}]
     set y [expr {[tiler::site_y $geometry $j] + [dict get $geometry l] / 2.0}]
-    return [list [expr {($x - $xc) / [dict get $geometry pitch_x]}] [expr {($y - $yc) / [dict get $geometry pitch_y]}]]
+    return [list [expr {$x - $xc}] [expr {$y - $yc}]]
 }
 
-# point-symmetric pairs of active sites, nearest the centre first, then by angle
+# point-symmetric pairs of active sites, nearest the centre in um first, then by angle
 proc tiler::site_pairs {geometry columns rows} {
     set total_columns [expr {$columns + 2}]
     set total_rows [expr {$rows + 2}]
@@ -208,7 +213,7 @@ proc tiler::site_pairs {geometry columns rows} {
             if {$j > $mj || ($j == $mj && $i > $mi)} {
                 continue
             }
-            lassign [tiler::offset $geometry $centre $i $j] u v
+            lassign [tiler::position $geometry $centre $i $j] u v
             set angle [expr {atan2($v, $u)}]
             if {$angle < 0} {
                 set angle [expr {$angle + acos(-1)}]
@@ -283,6 +288,7 @@ proc tiler::place {group} {
     set outer [lrange $pairs $dealt end]
     set pairs [lrange $pairs 0 [expr {$dealt - 1}]]
     set given [dict map {name count} $pair_count {expr 0}]
+    set owners {}
     set step 0
     foreach pair $pairs {
         incr step
@@ -300,8 +306,13 @@ proc tiler::place {group} {
             }
         }
         dict incr given $chosen
+        lappend owners $chosen
+    }
+
+    set owners [tiler::balance $group $geometry $columns $rows $sites $pairs $owners]
+    foreach pair $pairs owner $owners {
         foreach site $pair {
-            dict set sites $site [list $chosen whole]
+            dict set sites $site [list $owner whole]
         }
     }
     foreach pair $outer {
@@ -321,6 +332,77 @@ proc tiler::place {group} {
         }
     }
     return [dict create group $group geometry $geometry columns $columns rows $rows sites $sites]
+}
+
+# trades whole pairs between capacitors, fewest drawn units first, so that each capacitor's mean
+# square distance from the centre comes as near the group's as one trade at a time allows; the
+# capacitor with the most units takes what is left
+proc tiler::balance {group geometry columns rows sites pairs owners} {
+    variable balance_swaps
+    set centre [tiler::centre $geometry [expr {$columns + 2}] [expr {$rows + 2}]]
+    set squares [lmap pair $pairs {
+        lassign [tiler::position $geometry $centre {*}[lindex $pair 0]] u v
+        expr {$u * $u + $v * $v}
+    }]
+
+    # drawn units and their square distances, singles from the sites and whole pairs from the owners
+    set names [dict keys [dict get $group capacitors]]
+    set weight [dict map {name entry} [dict get $group capacitors] {expr 0.0}]
+    set sum $weight
+    dict for {site unit} $sites {
+        lassign $unit name kind
+        if {$kind eq "dummy"} {
+            continue
+        }
+        lassign [tiler::unit_centre $group $geometry $centre $site $unit] u v
+        set w [tiler::weight $group $name $kind]
+        dict set weight $name [expr {[dict get $weight $name] + $w}]
+        dict set sum $name [expr {[dict get $sum $name] + $w * ($u * $u + $v * $v)}]
+    }
+    foreach owner $owners square $squares {
+        dict set weight $owner [expr {[dict get $weight $owner] + 2}]
+        dict set sum $owner [expr {[dict get $sum $owner] + 2 * $square}]
+    }
+    set target [expr {[tcl::mathop::+ {*}[dict values $sum]] / [tcl::mathop::+ {*}[dict values $weight]]}]
+    set excess [dict map {name total} $sum {expr {$total - $target * [dict get $weight $name]}}]
+
+    set order [lmap entry [lsort -real -index 1 [lmap name $names {list $name [dict get $weight $name]}]] {lindex $entry 0}]
+    set swaps 0
+    for {set k 0} {$k < [llength $order] - 1} {incr k} {
+        set name [lindex $order $k]
+        set later [lrange $order [expr {$k + 1}] end]
+        while 1 {
+            set error [dict get $excess $name]
+            set best [expr {abs($error) - 1e-6}]
+            set trade {}
+            foreach p [lsearch -all -exact $owners $name] {
+                foreach q [lsearch -all -exact -not $owners $name] {
+                    if {[lindex $owners $q] ni $later} {
+                        continue
+                    }
+                    set after [expr {abs($error + 2 * ([lindex $squares $q] - [lindex $squares $p]))}]
+                    if {$after < $best} {
+                        set best $after
+                        set trade [list $p $q]
+                    }
+                }
+            }
+            if {![llength $trade]} {
+                break
+            }
+            if {[incr swaps] > $balance_swaps} {
+                tiler::fail "[dict get $group path]: group [dict get $group group] is not balanced after $balance_swaps trades"
+            }
+            lassign $trade p q
+            set other [lindex $owners $q]
+            set delta [expr {2 * ([lindex $squares $q] - [lindex $squares $p])}]
+            dict set excess $name [expr {$error + $delta}]
+            dict set excess $other [expr {[dict get $excess $other] - $delta}]
+            lset owners $p $other
+            lset owners $q $name
+        }
+    }
+    return $owners
 }
 
 # the same counts filled row by row from the lower left, for the report's comparison
@@ -358,8 +440,23 @@ proc tiler::weight {group name kind} {
     return 1.0
 }
 
-# centroid offset in pitches, weighted by capacitance, and the mean distance of the units from
-# the centre in pitches, for each capacitor
+# centre of the cap drawn on a site, from the array centre in um; a trimmed cap sits on the
+# 5 nm grid and can lie 2.5 nm off its site's centre
+proc tiler::unit_centre {group geometry centre site unit} {
+    lassign $site i j
+    lassign $unit name kind
+    if {$kind ne "trim"} {
+        return [tiler::position $geometry $centre $i $j]
+    }
+    set trim [dict get $group capacitors $name trim]
+    lassign [tiler::trim_corner $geometry $trim] a b
+    lassign [tiler::site_rect $geometry $i $j $a $b [expr {$a + [dict get $trim w]}] [expr {$b + [dict get $trim l]}]] x0 y0 x1 y1
+    lassign $centre xc yc
+    return [list [expr {($x0 + $x1) / 2.0 - $xc}] [expr {($y0 + $y1) / 2.0 - $yc}]]
+}
+
+# for each capacitor, weighted by drawn units: the centroid from the array centre (dx, dy in
+# pitches, x, y in um), the mean square distance from the centre (um2) and its root (um)
 proc tiler::figures {placement} {
     set group [dict get $placement group]
     set geometry [dict get $placement geometry]
@@ -370,24 +467,59 @@ proc tiler::figures {placement} {
         if {$kind eq "dummy"} {
             continue
         }
-        lassign [tiler::offset $geometry $centre {*}$site] u v
+        lassign [tiler::unit_centre $group $geometry $centre $site $unit] u v
         set weight [tiler::weight $group $name $kind]
         dict update sums $name entry {
             if {![info exists entry]} {
                 set entry {0 0.0 0.0 0.0 0.0}
             }
-            lassign $entry count total su sv distance
+            lassign $entry count total su sv square
             set entry [list [incr count] [expr {$total + $weight}] [expr {$su + $weight * $u}] \
-                [expr {$sv + $weight * $v}] [expr {$distance + hypot($u, $v)}]]
+                [expr {$sv + $weight * $v}] [expr {$square + $weight * ($u * $u + $v * $v)}]]
         }
     }
     set figures {}
     foreach name [dict keys [dict get $group capacitors]] {
-        lassign [dict get $sums $name] count total su sv distance
-        dict set figures $name [dict create units $count dx [expr {$su / $total}] dy [expr {$sv / $total}] \
-            dispersion [expr {$distance / $count}]]
+        lassign [dict get $sums $name] count total su sv square
+        set x [expr {$su / $total}]
+        set y [expr {$sv / $total}]
+        dict set figures $name [dict create units $count drawn $total x $x y $y \
+            dx [expr {$x / [dict get $geometry pitch_x]}] dy [expr {$y / [dict get $geometry pitch_y]}] \
+            square [expr {$square / $total}] rms [expr {sqrt($square / $total)}]]
     }
     return $figures
+}
+
+# the capacitor of fewest drawn units, the first in table order on a tie
+proc tiler::reference {figures} {
+    set reference ""
+    dict for {name entry} $figures {
+        if {$reference eq "" || [dict get $entry drawn] < [dict get $figures $reference drawn] - 1e-12} {
+            set reference $name
+        }
+    }
+    return $reference
+}
+
+# error of every capacitor's ratio to the reference, in ppm, when each unit is scaled by
+# 1 + g x, 1 + g y or 1 + k r^2 at its own centre
+proc tiler::ratio_errors {figures reference} {
+    variable gradient
+    variable bowl
+    set base [dict get $figures $reference]
+    set errors {}
+    dict for {name entry} $figures {
+        foreach {kind scale} [list x [expr {$gradient * [dict get $entry x]}] y [expr {$gradient * [dict get $entry y]}] \
+                bowl [expr {$bowl * [dict get $entry square]}]] {
+            switch -- $kind {
+                x {set base_scale [expr {$gradient * [dict get $base x]}]}
+                y {set base_scale [expr {$gradient * [dict get $base y]}]}
+                bowl {set base_scale [expr {$bowl * [dict get $base square]}]}
+            }
+            dict set errors $name $kind [expr {1e6 * ((1.0 + $scale) / (1.0 + $base_scale) - 1.0)}]
+        }
+    }
+    return $errors
 }
 
 # one letter a capacitor in table order, capital for whole units and small for trimmed ones
@@ -419,28 +551,47 @@ proc tiler::map_text {placement} {
     return [join $lines \n]
 }
 
+# three decimals, with no sign on a figure that rounds to zero
+proc tiler::fixed {value} {
+    set text [format %.3f $value]
+    if {$text == 0} {
+        return 0.000
+    }
+    return $text
+}
+
 proc tiler::report {name placement} {
+    variable gradient
+    variable bowl
     set group [dict get $placement group]
     set geometry [dict get $placement geometry]
     set letters [tiler::letters $group]
+    set placed [tiler::figures $placement]
+    set reference [tiler::reference $placed]
     set lines {}
     lappend lines "$name: group [dict get $group group] of [dict get $group path]"
     lappend lines [format "%d x %d active sites in a ring of dummies, pitch %.3f um across and %.3f um up (mean of a row pair)" \
         [dict get $placement columns] [dict get $placement rows] [dict get $geometry pitch_x] [dict get $geometry pitch_y]]
-    lappend lines ""
-    lappend lines [format "%-10s %-6s %5s %7s   %-26s   %-26s" "" "" "" "" "common centroid" "row by row"]
-    lappend lines [format "%-10s %-6s %5s %7s   %8s %8s %8s   %8s %8s %8s" capacitor letter units trimmed dx dy disp dx dy disp]
-    set placed [tiler::figures $placement]
-    set rows [tiler::figures [tiler::place_rows $placement]]
-    dict for {capacitor entry} [dict get $group capacitors] {
-        set a [dict get $placed $capacitor]
-        set b [dict get $rows $capacitor]
-        lappend lines [format "%-10s %-6s %5d %7s   %8.3f %8.3f %8.3f   %8.3f %8.3f %8.3f" $capacitor \
-            [dict get $letters $capacitor] [dict get $a units] [expr {[dict get $entry trim] eq "" ? "no" : "yes"}] \
-            [dict get $a dx] [dict get $a dy] [dict get $a dispersion] [dict get $b dx] [dict get $b dy] [dict get $b dispersion]]
+    foreach {title shown} [list "common centroid" $placement "row by row" [tiler::place_rows $placement]] {
+        set figures [tiler::figures $shown]
+        set errors [tiler::ratio_errors $figures $reference]
+        lappend lines "" $title
+        lappend lines [format "%-10s %-6s %5s %7s %8s %8s %9s %9s %9s %9s" capacitor letter units trimmed dx dy rms_um x_ppm y_ppm bowl_ppm]
+        dict for {capacitor entry} [dict get $group capacitors] {
+            set a [dict get $figures $capacitor]
+            set e [dict get $errors $capacitor]
+            set values [lmap value [list [dict get $a dx] [dict get $a dy] [dict get $a rms] [dict get $e x] [dict get $e y] [dict get $e bowl]] {
+                tiler::fixed $value
+            }]
+            lappend lines [format "%-10s %-6s %5d %7s %8s %8s %9s %9s %9s %9s" $capacitor \
+                [dict get $letters $capacitor] [dict get $a units] [expr {[dict get $entry trim] eq "" ? "no" : "yes"}] {*}$values]
+        }
     }
     lappend lines ""
-    lappend lines "dx, dy: centroid from the array centre in pitches, weighted by drawn units; disp: mean distance of the units from the centre in pitches"
+    lappend lines "dx, dy: centroid from the array centre in pitches; rms_um: root-mean-square distance of the units from the centre;"
+    lappend lines "both weighted by drawn units, a trimmed unit by its fraction"
+    lappend lines [format "x_ppm, y_ppm, bowl_ppm: error of the ratio to %s, the smallest capacitor, with each unit scaled by 1 + g x, 1 + g y or 1 + k r^2 at its centre, g = %g per um (%g %% per mm) and k = %g per um2 (%g %% at 1 mm)" \
+        $reference $gradient [expr {$gradient * 1e5}] $bowl [expr {$bowl * 1e8}]]
     lappend lines ""
     lappend lines "map, top row first; capitals are whole units, small letters trimmed units, dots dummies"
     lappend lines [tiler::map_text $placement]
