@@ -533,9 +533,13 @@ The capm.2a spacing of 0.84 um and the 1.2 um that the PDK's KLayout deck keeps 
 Placement
 ~~~~~~~~~
 
-Sites are paired with their mirror image through the centre, and the pairs are sorted by distance from the centre in pitches, then by angle. Each capacitor's whole units fill pairs, so its centroid lies on the centre. Units without a partner of their own capacitor are placed first, on the pairs nearest the centre: a trimmed unit with the odd whole unit of the same capacitor, then trimmed units with each other or with an odd whole unit, then the remaining odd whole units, and a last single unit with a dummy. Because the row count is even, no site is its own mirror, so there is no centre site. The remaining pairs are dealt out from the centre outwards, each to the capacitor that is furthest behind its share of the pairs dealt so far, so every capacitor has its share of every distance from the centre. Free sites go to the outermost pairs and hold dummies.
+Sites are paired with their mirror image through the centre, and the pairs are sorted by their distance from the centre in um, from the drawn row and column positions, then by angle. A row pair is 20.3 um or 23.5 um high and the column pitch is 6.6 um, so an order counted in pitches is not the order in um. Each capacitor's whole units fill pairs, so its centroid lies on the centre. Units without a partner of their own capacitor are placed first, on the pairs nearest the centre: a trimmed unit with the odd whole unit of the same capacitor, then trimmed units with each other or with an odd whole unit, then the remaining odd whole units, and a last single unit with a dummy. Because the row count is even, no site is its own mirror, so there is no centre site. Free sites go to the outermost pairs and hold dummies.
 
-``tiler/tile`` prints the placement report and writes it to ``NAME.placement``. For each capacitor it gives the centroid offset from the centre (dx, dy, in column pitches and in mean row pitches, weighted by the drawn units, so a trimmed unit counts by its fraction) and the mean distance of its units from the centre (disp), beside the same figures for a plain row-by-row placement of the same counts from the lower left. The figures below are those of ``make arrays`` on 2026-12-24.
+The remaining pairs are first dealt out from the centre outwards, each to the capacitor that is furthest behind its share of the pairs dealt so far. The placer then balances the mean square distance of each capacitor's units from the centre, weighted by drawn units, against the group's. The capacitors are taken in order of drawn units, fewest first (C10 in group 1, C21 in group 2), because each of their units moves their ratio most. For each in turn the placer trades one of its pairs for a pair of a capacitor later in the order, taking the trade that brings its mean square distance nearest the group's, until no trade brings it nearer. The capacitor with the most units keeps what is left. A trade moves whole pairs only, so no centroid moves and the trimmed units stay on the innermost sites. The search trades one pair at a time and can stop short of the best set of pairs. For C21 it stops 24 um2 from the group's mean square distance, 0.24 ppm of the bowl below.
+
+``tiler/tile`` prints the placement report and writes it to ``NAME.placement``. For each capacitor it gives the centroid offset from the centre (dx, dy, in column pitches and in mean row pitches), the root-mean-square distance of its units from the centre in um (rms_um), and the error of its ratio to the group's smallest capacitor under three variations of the capacitance per unit area. Each unit is scaled at its own centre by 1 + g x for a gradient of 1% per mm in x (x_ppm), by 1 + g y for the same gradient in y (y_ppm), and by 1 + k r^2 for a bowl of 1% at 1 mm radius (bowl_ppm), with g = 1e-5 per um and k = 1e-8 per um2. Every figure is weighted by drawn units, so a trimmed unit counts by its fraction. The same figures are given for a plain row-by-row placement of the same counts from the lower left. The report only states these figures, and the tiler refuses no table for them.
+
+The figures below are those of ``tiler/place`` on the committed table at this change, beside the placement before it, which ordered the pairs in pitches and did not trade. The ratio errors are against C10 in group 1 and C21 in group 2. The centroids and the gradient errors come from the trimmed and odd units only, which did not move, so they are the same before and after.
 
 .. list-table::
    :header-rows: 1
@@ -544,95 +548,119 @@ Sites are paired with their mirror image through the centre, and the pairs are s
      - capacitor
      - units
      - dx, dy
-     - disp
-     - dx, dy, row by row
-     - disp, row by row
+     - rms before (um)
+     - rms (um)
+     - x (ppm)
+     - y (ppm)
+     - bowl before (ppm)
+     - bowl (ppm)
    * - array_g1
      - C10
      - 22
      - 0.000, 0.000
-     - 3.837
-     - -0.364, -3.849
-     - 4.853
+     - 36.164
+     - 34.698
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
    * - array_g1
      - C11
      - 38 + trimmed
      - -0.008, -0.006
-     - 3.709
-     - 0.133, -0.887
-     - 2.906
+     - 33.496
+     - 34.691
+     - -0.545
+     - -0.561
+     - -1.859
+     - -0.005
    * - array_g1
      - C13
      - 38 + trimmed
      - 0.008, 0.006
-     - 3.865
-     - 0.074, 3.022
-     - 4.095
+     - 35.015
+     - 34.695
+     - 0.545
+     - 0.561
+     - -0.818
+     - -0.002
    * - array_g2
      - C20
      - 178 + trimmed
      - 0.002, -0.001
-     - 6.600
-     - -0.061, -2.504
-     - 6.234
+     - 60.642
+     - 60.712
+     - 0.152
+     - -0.157
+     - -3.406
+     - 0.239
    * - array_g2
      - C21
      - 4
      - 0.000, 0.000
-     - 6.269
-     - -4.000, 2.145
-     - 9.017
+     - 63.388
+     - 60.515
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
    * - array_g2
      - C22
      - 46 + trimmed
      - -0.004, 0.002
-     - 6.535
-     - -0.522, 3.306
-     - 6.099
+     - 61.091
+     - 60.706
+     - -0.251
+     - 0.259
+     - -2.859
+     - 0.232
    * - array_g2
      - C23
      - 49 + trimmed
      - 0.004, 0.003
-     - 6.391
-     - 0.926, 5.652
-     - 7.891
+     - 60.360
+     - 60.708
+     - 0.289
+     - 0.297
+     - -3.747
+     - 0.235
 
-Every centroid lies within 0.01 pitch of the centre, where row by row puts them up to 5.7 pitches off. The mean distances of the capacitors of a group differ by at most 4.2% in group 1 and 5.3% in group 2, so no capacitor is a block of its own. The remaining offsets come from the trimmed units and the odd units, which share pairs with another capacitor.
+The ratio of every two capacitors of a group stays within 0.01 ppm under the bowl in group 1 and within 0.24 ppm in group 2, where it reached 1.86 ppm (C11/C10) and 3.75 ppm (C23/C21) before. The largest gradient error between two capacitors is 1.09 ppm in x and 1.12 ppm in y (C11/C13). It comes from the two trimmed units of 0.638 unit, which share the innermost pair. The row-by-row placement gives up to 14 ppm (group 1) and 30 ppm (group 2) under the bowl, and up to 700 ppm and 960 ppm under the gradient in y.
 
 The maps below show the arrays from the top row down. Capitals are whole units, small letters trimmed units and dots dummies. In array_g1 A is C10, B is C11 and C is C13, and in array_g2 A is C20, B is C21, C is C22 and D is C23.
 
 array_g1, 10 x 10 active sites::
 
    . . . . . . . . . . . .
-   . C B A B A C A C C B .
-   . A C C B A C A B B C .
-   . B B B C B C B A C A .
-   . B C C B C B A B B C .
-   . C B A A B c C C C B .
-   . B C C C b B A A B C .
-   . C B B A B C B C C B .
-   . A C A B C B C B B B .
-   . C B B A C A B C C A .
-   . B C C A C A B A B C .
+   . C A B C A B B A C B .
+   . B C B B A C B A C C .
+   . C B A B C A A C A B .
+   . B C C B B A C B C C .
+   . C B C A B c C B C B .
+   . B C B C b B A C B C .
+   . C C B C A B B C C B .
+   . B A C A A C B A B C .
+   . C C A B C A B B C B .
+   . B C A B B A C B A C .
    . . . . . . . . . . . .
 
 array_g2, 20 x 14 active sites::
 
    . . . . . . . . . . . . . . . . . . . . . .
-   . A A A C B A A A C A D A A A D A A D A D .
-   . A A A C A A C A A A C A A A C D A A C C .
-   . A D A A D C A D A A D D A A A A A D A D .
-   . A D C D A C A A A A D A C C A D A A A A .
-   . A A A A A A A C A D A A A B A D C C A C .
-   . A D A D D A C D A C A A A A C A A C A A .
-   . A A A A D A A C D c D A A A A A A A A C .
-   . C A A A A A A A A d a D C A A D A A A A .
-   . A A C A A C A A A A C A D C A D D A D A .
-   . C A C C D A B A A A D A C A A A A A A A .
-   . A A A A D A C C A D A A A A C A D C D A .
-   . D A D A A A A A D D A A D A C D A A D A .
-   . C C A A D C A A A C A A A C A A C A A A .
-   . D A D A A D A A A D A C A A A B C A A A .
+   . A A A A A A A A C A D A A B C C A D C D .
+   . A A A D C A A A A A C D C A A A A D C A .
+   . A D A A D C A A A D A A A D A C A D A A .
+   . D C D A A A A C D A C A C A A D A A A A .
+   . A D A C A A A C C D A A A A C A A A A A .
+   . A D A D A A A A D A A A A D D A A A A C .
+   . A C A A A A C C D c D A A A A B D C A A .
+   . A A C D B A A A A d a D C C A A A A C A .
+   . C A A A A D D A A A A D A A A A D A D A .
+   . A A A A A C A A A A D C C A A A C A D A .
+   . A A A A D A A C A C A D C A A A A D C D .
+   . A A D A C A D A A A D A A A C D A A D A .
+   . A C D A A A A C D C A A A A A C D A A A .
+   . D C D A C C B A A D A C A A A A A A A A .
    . . . . . . . . . . . . . . . . . . . . . .
 
 .. image:: figures/array_g1.png
@@ -822,7 +850,11 @@ The areas are those of ``signoff run signoff/tiles.toml`` of 2026-12-24, the GDS
 Tests
 ~~~~~
 
-``tests/tiler.test`` places the groups of ``tests/cases/tiler_small.json`` (one to four capacitors with counts 1, 2, 3, 4 and 7, odd and even totals, with and without trimmed units) and requires every capacitor with two or more units within half a pitch of the centre, every unit placed once and the ring all dummies. Two groups are checked against a hand calculation of the centroid and the mean distance. It draws one group in Magic and holds its port labels to the netlist writer's subcircuit, runs every refused table through ``tiler/tile`` and ``tiler/netlist`` and requires a message and no layout, and checks the ratio post-processing with errors of +-0.501% and +0.490% and -0.487% on a hand-made table, and the wiring report against hand sums. The structure check of the dummy ring, the guard ring and the centroids on the GDS is not built yet and stays open in ``signoff/pending``.
+``tests/tiler.test`` places the groups of ``tests/cases/tiler_small.json`` (one to four capacitors with counts 1 to 14, odd and even totals, with and without trimmed units) and requires every capacitor with two or more units within half a pitch of the centre, every unit placed once and the ring all dummies. One group is checked against a hand calculation of the centroid and the rms distance, one against the centroid weighted by a trimmed unit, and a 4 x 2 array of two capacitors, one of them a whole unit with a half-unit trim, against a hand calculation of the rms distances and the three ratio errors. Both N2/D5 groups must keep the ratio of every two capacitors within 1 ppm under the bowl and 2 ppm under either gradient, and the test names the ratio that is over. The report is read by ``tests/placement.tcl``, which refuses a report with a garbled or missing figure or without its table, and whose choice of the worst ratio is tested with the same errors on different capacitors in both orders and with ratios just past and just inside both limits. The row-by-row placement must give a larger bowl error than the placer's on a small group and on both N2/D5 groups.
+
+Two tests pin the grid. Groups of 13 and 14 units, on which a 7 x 2 and a 4 x 4 grid take the same area, must take the squarer 4 x 4. The column pitch must be at least the cap, the bottom plate's 0.2 um margin and the capm.11 spacing of metal3 to the cap, as read from the PDK's Magic tech file (6.54 um), and less than 0.1 um more, and the small table's group 1 must be 4 x 2. A further test copies the sources to an empty folder and runs ``make -n`` for ``arrays``, ``figures`` and ``signoff`` there, which must send both arrays to ``tiler/tile`` and none to ``cells/draw``.
+
+The tests draw one group in Magic and hold its port labels to the netlist writer's subcircuit, run every refused table through ``tiler/tile`` and ``tiler/netlist`` and require a message and no layout, and check the ratio post-processing with errors of +-0.501% and +0.490% and -0.487% on a hand-made table, and the wiring report against hand sums. The structure check of the dummy ring, the guard ring and the centroids on the GDS is not built yet and stays open in ``signoff/pending``.
 
 Sign-off
 --------

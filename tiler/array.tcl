@@ -26,7 +26,8 @@ namespace eval tiler {
     # variations of the report: 1 % per mm in x or y, and 1 % at 1 mm radius
     variable gradient 1e-5
     variable bowl 1e-8
-    variable balance_swaps 10000
+
+    variable largest_trades 10000
 }
 
 proc tiler::fail {message} {
@@ -338,7 +339,7 @@ proc tiler::place {group} {
 # square distance from the centre comes as near the group's as one trade at a time allows; the
 # capacitor with the most units takes what is left
 proc tiler::balance {group geometry columns rows sites pairs owners} {
-    variable balance_swaps
+    variable largest_trades
     set centre [tiler::centre $geometry [expr {$columns + 2}] [expr {$rows + 2}]]
     set squares [lmap pair $pairs {
         lassign [tiler::position $geometry $centre {*}[lindex $pair 0]] u v
@@ -367,20 +368,20 @@ proc tiler::balance {group geometry columns rows sites pairs owners} {
     set excess [dict map {name total} $sum {expr {$total - $target * [dict get $weight $name]}}]
 
     set order [lmap entry [lsort -real -index 1 [lmap name $names {list $name [dict get $weight $name]}]] {lindex $entry 0}]
-    set swaps 0
+    set trades 0
     for {set k 0} {$k < [llength $order] - 1} {incr k} {
         set name [lindex $order $k]
         set later [lrange $order [expr {$k + 1}] end]
         while 1 {
-            set error [dict get $excess $name]
-            set best [expr {abs($error) - 1e-6}]
+            set off [dict get $excess $name]
+            set best [expr {abs($off) - 1e-6}]
             set trade {}
             foreach p [lsearch -all -exact $owners $name] {
                 foreach q [lsearch -all -exact -not $owners $name] {
                     if {[lindex $owners $q] ni $later} {
                         continue
                     }
-                    set after [expr {abs($error + 2 * ([lindex $squares $q] - [lindex $squares $p]))}]
+                    set after [expr {abs($off + 2 * ([lindex $squares $q] - [lindex $squares $p]))}]
                     if {$after < $best} {
                         set best $after
                         set trade [list $p $q]
@@ -390,13 +391,13 @@ proc tiler::balance {group geometry columns rows sites pairs owners} {
             if {![llength $trade]} {
                 break
             }
-            if {[incr swaps] > $balance_swaps} {
-                tiler::fail "[dict get $group path]: group [dict get $group group] is not balanced after $balance_swaps trades"
+            if {[incr trades] > $largest_trades} {
+                tiler::fail "[dict get $group path]: group [dict get $group group] is not balanced after $largest_trades trades"
             }
             lassign $trade p q
             set other [lindex $owners $q]
             set delta [expr {2 * ([lindex $squares $q] - [lindex $squares $p])}]
-            dict set excess $name [expr {$error + $delta}]
+            dict set excess $name [expr {$off + $delta}]
             dict set excess $other [expr {[dict get $excess $other] - $delta}]
             lset owners $p $other
             lset owners $q $name
@@ -506,17 +507,11 @@ proc tiler::reference {figures} {
 proc tiler::ratio_errors {figures reference} {
     variable gradient
     variable bowl
-    set base [dict get $figures $reference]
     set errors {}
     dict for {name entry} $figures {
-        foreach {kind scale} [list x [expr {$gradient * [dict get $entry x]}] y [expr {$gradient * [dict get $entry y]}] \
-                bowl [expr {$bowl * [dict get $entry square]}]] {
-            switch -- $kind {
-                x {set base_scale [expr {$gradient * [dict get $base x]}]}
-                y {set base_scale [expr {$gradient * [dict get $base y]}]}
-                bowl {set base_scale [expr {$bowl * [dict get $base square]}]}
-            }
-            dict set errors $name $kind [expr {1e6 * ((1.0 + $scale) / (1.0 + $base_scale) - 1.0)}]
+        foreach {kind key scale} [list x x $gradient y y $gradient bowl square $bowl] {
+            set ratio [expr {(1.0 + $scale * [dict get $entry $key]) / (1.0 + $scale * [dict get $figures $reference $key])}]
+            dict set errors $name $kind [expr {1e6 * ($ratio - 1.0)}]
         }
     }
     return $errors
