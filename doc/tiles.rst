@@ -699,7 +699,7 @@ Ratio bench
 
 ``benches/array.sp`` holds one copy of each array for each capacitor. In a copy, every top plate sits at vcm (vdd/2) through one ammeter, as in the phase in which the group's op-amp integrates, one bottom plate is driven by 1 V at 1 kHz and the others sit at vcm. The charge that reaches the top plates gives the capacitor (``cNN_ff``), so it holds the wiring from the driven bottom plate to every top plate of the group. ``tiler/ratio.tcl``, the bench's post-processing, reads ``cNN_ff`` from the run's log and prints ``ratio_error_pct`` for every capacitor but C10 and C20: its ratio to the group's integrating capacitor (C10 or C20) against the ratio of drawn units at the typical corner in the table, in percent. It fails on a missing log, a missing or repeated capacitor, or a capacitance that is not a positive number.
 
-The table gives the figures of ``signoff run signoff/tiles.toml`` on the extracted arrays (run of 2026-12-24). The row array_ratio (+-0.5%) is met at all three corners, the worst being C21 with 0.230% at ff_hot.
+The table gives the figures of ``signoff run signoff/tiles.toml`` on the extracted arrays, in the run of ``.ci/run`` on a clean clone of this change (2026-12-24). The row array_ratio (+-0.5%) is met at all three corners, the worst being C21 with 0.248% at ff_hot (0.230% with the placement before the balance in um).
 
 .. list-table::
    :header-rows: 1
@@ -714,62 +714,62 @@ The table gives the figures of ``signoff run signoff/tiles.toml`` on the extract
      - ratio error ff_hot (%)
    * - C10
      - 22
-     - 1224.2
-     - 1406.9
-     - 1057.9
+     - 1224.5
+     - 1407.1
+     - 1058.1
      -
      -
      -
    * - C11
      - 38.6377
-     - 2150.6
-     - 2471.7
-     - 1858.2
-     - 0.024
-     - 0.036
-     - 0.013
+     - 2150.3
+     - 2471.5
+     - 1857.9
+     - -0.008
+     - 0.008
+     - -0.024
    * - C13
      - 38.6377
-     - 2150.2
+     - 2150.1
      - 2471.3
-     - 1857.8
-     - 0.006
-     - 0.020
-     - -0.008
+     - 1857.7
+     - -0.017
+     - 0.000
+     - -0.034
    * - C20
      - 178.8240
-     - 9948.6
-     - 11433.4
-     - 8596.4
+     - 9948.7
+     - 11433.5
+     - 8596.5
      -
      -
      -
    * - C21
      - 4
-     - 222.97
-     - 256.18
-     - 192.73
-     - 0.197
-     - 0.170
-     - 0.230
+     - 223.01
+     - 256.22
+     - 192.77
+     - 0.213
+     - 0.184
+     - 0.248
    * - C22
      - 46.3530
-     - 2581.6
-     - 2967.0
-     - 2230.7
-     - 0.109
-     - 0.111
-     - 0.109
+     - 2582.0
+     - 2967.4
+     - 2231.1
+     - 0.124
+     - 0.125
+     - 0.127
    * - C23
      - 49.5669
-     - 2759.9
-     - 3171.8
-     - 2384.8
-     - 0.084
-     - 0.084
-     - 0.085
+     - 2760.4
+     - 3172.3
+     - 2385.3
+     - 0.101
+     - 0.100
+     - 0.106
 
-Every capacitor carries 2.4 to 2.5 fF of wiring between its own plates for each unit (54.5 fF for the 22 units of C10 and 449.2 fF for the 179 of C20), which the ratios of whole units cancel. Where on the unit this wiring lies was not broken down. C21 is 0.2% high because the wiring from its bottom plates to the other capacitors' top plates, 1.06 fF, is 0.5% of its 212 fF, against 13.7 fF or 0.14% for C20. The trimmed units move the drawn ratios by under 0.02% between the cap corners (the table gives C11 38.6377 units at typical and 38.6435 with high caps).
+Every capacitor carries 2.4 to 2.5 fF of wiring between its own plates for each unit (54.6 fF for the 22 units of C10 and 449.5 fF for the 179 of C20), which the ratios of whole units cancel. Where on the unit this wiring lies was not broken down. C21 is 0.2% high because the wiring from its bottom plates to the other capacitors' top plates, 1.11 fF, is 0.5% of its 212 fF, against 13.5 fF or 0.14% for C20. The trimmed units move the drawn ratios by under 0.02% between the cap corners (the table gives C11 38.6377 units at typical and 38.6435 with high caps).
 
 Second calculation
 ~~~~~~~~~~~~~~~~~~
@@ -788,46 +788,46 @@ At tt, one capacitor of each group from its unit count, the PDK's formula C = Ca
    * - C11
      - 38 x 53.045 + 4.115 x 4.11 x 2
      - 2049.54
-     - 95.23 + 2.27 + 3.56 = 101.06
-     - 2150.60
-     - 2150.60
+     - 95.24 + 2.22 + 3.34 = 100.80
+     - 2150.34
+     - 2150.34
    * - C20
      - 178 x 53.045 + 4.675 x 4.675 x 2
      - 9485.72
-     - 449.15 + 0.57 + 3.16 + 9.98 = 462.86
-     - 9948.58
-     - 9948.58
+     - 449.46 + 0.48 + 3.07 + 9.95 = 462.96
+     - 9948.68
+     - 9948.68
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-``make array-wiring`` extracts both arrays with ``signoff extract`` and prints, with ``tiler/wiring.tcl``, the wiring capacitance between every pair of ports, summed over the extracted netlist's capacitors. The figures below are those of the extraction of ``signoff run signoff/tiles.toml`` of 2026-12-24, in fF.
+``make array-wiring`` extracts both arrays with ``signoff extract`` and prints, with ``tiler/wiring.tcl``, the wiring capacitance between every pair of ports, summed over the extracted netlist's capacitors. The figures below are those of ``make array-wiring`` after the run of ``.ci/run`` on a clean clone of this change (2026-12-24), in fF.
 
 array_g1::
 
                     c10_top  c10_bottom     c11_top  c11_bottom     c13_top  c13_bottom         vss
-   c10_top                -      54.531      64.066       2.269      28.085       2.423      40.450
-   c10_bottom        54.531           -       0.929      79.738       1.786      32.702      58.840
-   c11_top           64.066       0.929           -      95.229      81.854       1.812      31.676
-   c11_bottom         2.269      79.738      95.229           -       3.563     110.000      78.003
-   c13_top           28.085       1.786      81.854       3.563           -      96.432      53.560
-   c13_bottom         2.423      32.702       1.812     110.000      96.432           -     138.010
-   vss               40.450      58.840      31.676      78.003      53.560     138.010           -
+   c10_top                -      54.561      62.501       2.217      27.084       2.167      39.641
+   c10_bottom        54.561           -       0.905      84.493       2.022      32.943      57.181
+   c11_top           62.501       0.905           -      95.240      80.964       1.858      32.529
+   c11_bottom         2.217      84.493      95.240           -       3.343     111.310      77.888
+   c13_top           27.084       2.022      80.964       3.343           -      96.575      54.313
+   c13_bottom         2.167      32.943       1.858     111.310      96.575           -     140.370
+   vss               39.641      57.181      32.529      77.888      54.313     140.370           -
 
 array_g2::
 
                     c20_top  c20_bottom     c21_top  c21_bottom     c22_top  c22_bottom     c23_top  c23_bottom         vss
-   c20_top                -     449.150      55.137       0.645      97.295       5.733     106.920       6.008     176.720
-   c20_bottom       449.150           -       0.569      55.887       3.160     162.470       9.976     121.420     324.250
-   c21_top           55.137       0.569           -       9.729      49.675       0.173       7.498       0.143      12.194
-   c21_bottom         0.645      55.887       9.729           -       0.137      46.662       0.281       5.298      15.164
-   c22_top           97.295       3.160      49.675       0.137           -     114.010     114.440       1.138      53.902
-   c22_bottom         5.733     162.470       0.173      46.662     114.010           -       2.869     157.080     122.800
-   c23_top          106.920       9.976       7.498       0.281     114.440       2.869           -     123.310      90.086
-   c23_bottom         6.008     121.420       0.143       5.298       1.138     157.080     123.310           -     238.750
-   vss              176.720     324.250      12.194      15.164      53.902     122.800      90.086     238.750           -
+   c20_top                -     449.460      57.394       0.644      98.209       5.699     106.320       6.053     173.580
+   c20_bottom       449.460           -       0.482      54.130       3.069     162.430       9.947     120.850     323.990
+   c21_top           57.394       0.482           -       9.725      48.126       0.152       8.091       0.182      12.293
+   c21_bottom         0.644      54.130       9.725           -       0.169      47.987       0.292       6.257      15.008
+   c22_top           98.209       3.069      48.126       0.169           -     113.890     127.610       1.471      52.131
+   c22_bottom         5.699     162.430       0.152      47.987     113.890           -       3.459     184.280     113.210
+   c23_top          106.320       9.947       8.091       0.292     127.610       3.459           -     123.410      88.095
+   c23_bottom         6.053     120.850       0.182       6.257       1.471     184.280     123.410           -     253.280
+   vss              173.580     323.990      12.293      15.008      52.131     113.210      88.095     253.280           -
 
-The couplings between one capacitor's top plate and another's bottom plate are 0.9 to 3.6 fF in array_g1 and 0.1 to 10.0 fF in array_g2, at most 0.4% of the smaller capacitor of the pair. The largest, 10.0 fF from c20_bottom (vout) to c23_top, lies between two nodes that the section joins without a switch, and the bench counts it in C20. Top plates couple to each other through the metal5 tracks, and bottom plates through the metal2 tracks. Top plates sit at the virtual ground or at vcm in each phase, and bottom plates are always driven, so these couplings load their nodes without carrying signal charge onto a virtual ground.
+The couplings between one capacitor's top plate and another's bottom plate are 0.9 to 3.4 fF in array_g1 and 0.1 to 9.9 fF in array_g2, at most 0.4% of the smaller capacitor of the pair. The largest, 9.9 fF from c20_bottom (vout) to c23_top, lies between two nodes that the section joins without a switch, and the bench counts it in C20. Top plates couple to each other through the metal5 tracks, and bottom plates through the metal2 tracks. Top plates sit at the virtual ground or at vcm in each phase, and bottom plates are always driven, so these couplings load their nodes without carrying signal charge onto a virtual ground.
 
 Area
 ~~~~
