@@ -49,6 +49,10 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - commit eec83d0: tcltest (261) and pytest (182), twelve leaf cells and the arrays array_g1 and array_g2 drawn, tiles sign-off with the arrays (drc, lvs, pex and the array bench at three corners) and pair sigma as above
      - 326.3
      - 310.1
+   * - 2026-12-24
+     - commit 47a2aea: tcltest (275, with the placer's ratio figures and a make -n of three targets in a copy of the sources) and pytest (182), the arrays placed in um, tiles sign-off and pair sigma as above
+     - 257.3
+     - 241.0
 
 The tiles sign-off alone, ``signoff run signoff/tiles.toml`` with both arrays, took 108.8 s wall and 120.2 s user on two pinned cores at commit eec83d0, 71 s of it the linf_min_max fault.
 

@@ -845,7 +845,7 @@ Area
      - 22 x 16
      - 31192
 
-The areas are those of ``signoff run signoff/tiles.toml`` of 2026-12-24, the GDS bounding box with the collectors.
+The areas are those of ``signoff run signoff/tiles.toml`` in the run of ``.ci/run`` on a clean clone of this change (2026-12-24), the GDS bounding box with the collectors. The balance in um moved units between sites only, so both areas are those of the placement before it.
 
 Tests
 ~~~~~
