@@ -348,18 +348,9 @@ proc tiler::balance {group geometry columns rows sites pairs owners} {
 
     # drawn units and their square distances, singles from the sites and whole pairs from the owners
     set names [dict keys [dict get $group capacitors]]
-    set weight [dict map {name entry} [dict get $group capacitors] {expr 0.0}]
-    set sum $weight
-    dict for {site unit} $sites {
-        lassign $unit name kind
-        if {$kind eq "dummy"} {
-            continue
-        }
-        lassign [tiler::unit_centre $group $geometry $centre $site $unit] u v
-        set w [tiler::weight $group $name $kind]
-        dict set weight $name [expr {[dict get $weight $name] + $w}]
-        dict set sum $name [expr {[dict get $sum $name] + $w * ($u * $u + $v * $v)}]
-    }
+    set moments [tiler::moments $group $geometry $centre $sites]
+    set weight [dict map {name entry} $moments {lindex $entry 1}]
+    set sum [dict map {name entry} $moments {lindex $entry 4}]
     foreach owner $owners square $squares {
         dict set weight $owner [expr {[dict get $weight $owner] + 2}]
         dict set sum $owner [expr {[dict get $sum $owner] + 2 * $square}]
@@ -456,32 +447,32 @@ proc tiler::unit_centre {group geometry centre site unit} {
     return [list [expr {($x0 + $x1) / 2.0 - $xc}] [expr {($y0 + $y1) / 2.0 - $yc}]]
 }
 
-# for each capacitor, weighted by drawn units: the centroid from the array centre (dx, dy in
-# pitches, x, y in um), the mean square distance from the centre (um2) and its root (um)
-proc tiler::figures {placement} {
-    set group [dict get $placement group]
-    set geometry [dict get $placement geometry]
-    set centre [tiler::centre $geometry [expr {[dict get $placement columns] + 2}] [expr {[dict get $placement rows] + 2}]]
-    set sums {}
-    dict for {site unit} [dict get $placement sites] {
+# for each capacitor of the group, over the units on the given sites: the count, the drawn units,
+# and the sums of drawn units times x, y and x^2 + y^2 (um from the array centre)
+proc tiler::moments {group geometry centre sites} {
+    set sums [dict map {name entry} [dict get $group capacitors] {list 0 0.0 0.0 0.0 0.0}]
+    dict for {site unit} $sites {
         lassign $unit name kind
         if {$kind eq "dummy"} {
             continue
         }
         lassign [tiler::unit_centre $group $geometry $centre $site $unit] u v
         set weight [tiler::weight $group $name $kind]
-        dict update sums $name entry {
-            if {![info exists entry]} {
-                set entry {0 0.0 0.0 0.0 0.0}
-            }
-            lassign $entry count total su sv square
-            set entry [list [incr count] [expr {$total + $weight}] [expr {$su + $weight * $u}] \
-                [expr {$sv + $weight * $v}] [expr {$square + $weight * ($u * $u + $v * $v)}]]
-        }
-    }
-    set figures {}
-    foreach name [dict keys [dict get $group capacitors]] {
         lassign [dict get $sums $name] count total su sv square
+        dict set sums $name [list [incr count] [expr {$total + $weight}] [expr {$su + $weight * $u}] \
+            [expr {$sv + $weight * $v}] [expr {$square + $weight * ($u * $u + $v * $v)}]]
+    }
+    return $sums
+}
+
+# for each capacitor, weighted by drawn units: the centroid from the array centre (dx, dy in
+# pitches, x, y in um), the mean square distance from the centre (um2) and its root (um)
+proc tiler::figures {placement} {
+    set geometry [dict get $placement geometry]
+    set centre [tiler::centre $geometry [expr {[dict get $placement columns] + 2}] [expr {[dict get $placement rows] + 2}]]
+    set figures {}
+    dict for {name entry} [tiler::moments [dict get $placement group] $geometry $centre [dict get $placement sites]] {
+        lassign $entry count total su sv square
         set x [expr {$su / $total}]
         set y [expr {$sv / $total}]
         dict set figures $name [dict create units $count drawn $total x $x y $y \
