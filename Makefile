@@ -17,7 +17,7 @@ ARRAY_TABLE := blocks/tables/n2d5_form_a.json
 ARRAY_CELLS := $(foreach cell,mim_unit mim_dummy_top guard_ring_half guard_ring_corner,build/mag/$(cell).mag)
 ARRAYS := array_g1 array_g2
 
-.PHONY: all layouts arrays array-wiring figures sizing check-sizing test signoff pair-sigma switch-op mirror-step clean
+.PHONY: all layouts arrays check-arrays array-wiring figures sizing check-sizing test signoff pair-sigma switch-op mirror-step clean
 
 all: layouts arrays sizing
 
@@ -30,12 +30,17 @@ $(LAYOUTS): build/mag/%.mag: cells/library $(wildcard cells/*.tcl) cells/draw
 
 arrays: $(ARRAYS:%=build/mag/%.mag) $(ARRAYS:%=build/tiler/%.spice)
 
-$(ARRAYS:%=build/mag/%.mag): build/mag/array_g%.mag: $(ARRAY_TABLE) $(ARRAY_CELLS) tiler/array.tcl tiler/draw.tcl tiler/place tiler/tile
+$(ARRAYS:%=build/mag/%.mag): build/mag/array_g%.mag: $(ARRAY_TABLE) $(ARRAY_CELLS) tiler/array.tcl tiler/draw.tcl tiler/paint.tcl tiler/place tiler/tile
 	tiler/tile $< $* array_g$* build/mag
 
 build/tiler/array_g%.spice: $(ARRAY_TABLE) tiler/netlist
 	@mkdir -p build/tiler
 	tclsh tiler/netlist $< $* array_g$* $@
+
+# dummy ring, guard ring and centroids of every array, read from its GDS
+check-arrays: arrays
+	@if [ -z "$(PYTHON_EXE)" ]; then echo "check-arrays: PYTHON_EXE is not set; it must name a python with the klayout module"; exit 1; fi
+	$(PYTHON_EXE) tiler/structure.py $(ARRAYS:%=build/mag/%.gds)
 
 # port-to-port wiring capacitance of both arrays from Magic's extraction, for doc/tiles.rst
 array-wiring: arrays
@@ -71,7 +76,7 @@ check-sizing: $(SIZING)
 test:
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
-	python3 -m pytest -q -p no:cacheprovider checker || status=1; \
+	python3 -m pytest -q -p no:cacheprovider checker tests/test_structure.py || status=1; \
 	exit $$status
 
 signoff: layouts arrays

@@ -502,7 +502,7 @@ The tiler draws the units of one charge group of a quantised table as a common-c
    tiler/tile TABLE GROUP NAME OUTDIR      # NAME.mag, NAME.gds and NAME.placement
    tclsh tiler/netlist TABLE GROUP NAME OUT.spice
 
-``tiler/array.tcl`` holds the placement and the list of shapes in plain Tcl, so that the placer runs and is tested without Magic, and ``tiler/draw.tcl`` paints that list in Magic. The whole units are instances of ``mim_unit`` and the dummies of ``mim_dummy_top``. Each trimmed unit is a cell of its own (``NAME_cNN_trim``), painted by the mim_unit procedure at the table's w and l. The guard ring is drawn by ``leaf::guard_ring_around`` from ``guard_ring_half`` segments and ``guard_ring_corner``. The tiler reads the table before Magic starts, and both the tiler and the netlist writer stop with a message that names the table, the group and the capacitor for a missing or garbled table, a missing group, a whole count that is negative, zero or not an integer, a trimmed unit larger than the unit, a group of more than 5 capacitors, and a group of more than 1024 units. The layout is written to a scratch folder and moved into place only after Magic has finished, so a failed run leaves the last good views alone.
+``tiler/array.tcl`` holds the placement and the list of shapes in plain Tcl, so that the placer runs and is tested without Magic. ``tiler/paint.tcl`` paints that list in Magic, called by ``tiler/draw.tcl`` for the arrays and by the structure check's tests for their planted arrays. The whole units are instances of ``mim_unit`` and the dummies of ``mim_dummy_top``. Each trimmed unit is a cell of its own (``NAME_cNN_trim``), painted by the mim_unit procedure at the table's w and l. The guard ring is drawn by ``leaf::guard_ring_around`` from ``guard_ring_half`` segments and ``guard_ring_corner``. The tiler reads the table before Magic starts, and both the tiler and the netlist writer stop with a message that names the table, the group and the capacitor for a missing or garbled table, a missing group, a whole count that is negative, zero or not an integer, a trimmed unit larger than the unit, a group of more than 5 capacitors, and a group of more than 1024 units. The layout is written to a scratch folder and moved into place only after Magic has finished, so a failed run leaves the last good views alone.
 
 Site grid
 ~~~~~~~~~
@@ -847,6 +847,61 @@ Area
 
 The areas are those of ``signoff run signoff/tiles.toml`` in the run of ``.ci/run`` on a clean clone of this change (2026-12-24), the GDS bounding box with the collectors. The balance in um moved units between sites only, so both areas are those of the placement before it.
 
+Structure check
+~~~~~~~~~~~~~~~
+
+DRC and LVS both pass on an array whose dummy ring or guard ring is incomplete, so ``make check-arrays`` runs the KLayout rule deck ``tiler/structure.py`` with ``$PYTHON_EXE`` on the GDS of every array that ``make arrays`` built. The deck reads only layers and shapes, never cell names, so a renamed or flattened array is judged the same. It prints a summary and each capacitor's centroid for every array, then every violation with its rule, its capacitor or site and its place in um, and a last line of PASS or FAIL. The exit status is 0 when every array passes, 1 when any rule is broken, and 2 when an array cannot be judged: a file that is missing or cannot be read as GDS, a file with more than one top cell, an array with no shape on capm, or a layer of the list below that is missing or empty. Metal5 and via4 may be absent.
+
+The deck flattens the array and joins the nets through tap, licon, li, mcon, metal1, via1, metal2, via2, metal3, via3 and metal4 (and via4 and metal5). A via3 cut inside capm joins the cap's top plate to metal4, and one outside capm joins metal3 to metal4. Each merged capm shape is one unit. Its top plate is the net of the capm shape, and its bottom plate is the net of metal3 at the centre of the shape. The vss net is the net of the p+ tap (tap under psdm). A unit with a plate on vss, or with both plates on one net, is a dummy, and every other unit is an active unit of the capacitor given by its two plate nets. The capacitor is named from the labels that lie on its plate nets and on no other net, so ``c10_top`` over ``c10_bottom`` is C10, and the leaf cells' own labels (top, bottom, vss), which lie on many nets, name nothing.
+
+Sites are the centres of the units' bounding boxes. Centres within 0.05 um of each other in x form one column, and in y one row (a trimmed unit lies at the centre of its site to the 5 nm grid). The column pitch is the first gap between columns and the row pitch is the mean of the first two gaps between rows, which is half a row pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - printed as
+     - requirement
+   * - 1
+     - dummy ring
+     - Columns are evenly spaced, and the gaps between rows repeat in pairs, both within 0.05 um, so that no row or column of sites is missing inside the array. Every site next to an active unit, diagonals included, holds a unit or a dummy. Every site of the outermost columns and rows holds a dummy. Both plates of every dummy are on vss.
+   * - 2
+     - guard ring
+     - The p+ tap under metal1 forms one closed loop, whose hole holds every capm shape. Where the tap has no loop, the deck closes gaps up to 20 um wide (sizing by 10 um out and back) and prints the place of each gap.
+   * - 3
+     - centroid
+     - The area-weighted centroid of the capm shapes of every capacitor of two or more units lies within half a column pitch of the centre of the sites in x and within half a row pitch in y. The centre is the midpoint of the outermost columns and of the outermost rows.
+
+The deck does not judge the spacing or the size of the shapes (DRC), whether the drawn units match the netlist (LVS), how the tracks are wired beyond the nets that it joins, or whether the placement balances gradients and the bowl (the placement report). A capacitor with one plate on vss is taken for a dummy, which no array of the tiler has, since its ports are the capacitors' two plates and vss. The centroid is weighted by drawn area. The placement report weights a trimmed unit by its fraction of a unit's capacitance from the table, so the two differ by up to 0.001 pitch on the N2/D5 arrays.
+
+On the arrays of the committed N2/D5 table, ``make check-arrays`` printed the following in the run of ``.ci/run`` on a clean clone of this change (2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - sites, ring included
+     - dummies
+     - pitch x by y (um)
+     - capacitor: units, dx, dy (um)
+     - result
+   * - array_g1
+     - 12 x 12
+     - 44
+     - 6.600 x 10.150
+     - C10: 22, 0.000, 0.000; C11: 39, -0.054, -0.055; C13: 39, +0.054, +0.055
+     - PASS
+   * - array_g2
+     - 22 x 16
+     - 72
+     - 6.600 x 11.750
+     - C20: 179, +0.015, -0.016; C21: 4, 0.000, 0.000; C22: 47, -0.024, +0.025; C23: 50, +0.030, +0.030
+     - PASS
+
+The largest offset is 0.008 pitch, against the limit of 0.5 pitch (3.300 um in x, 5.075 um and 5.875 um in y). Both guard rings are closed and every dummy has both plates on vss.
+
+Two planted faults in ``tests/faults/`` are run by the sign-off on a copy of the project, with ``make arrays`` as the build and ``make check-arrays`` as the test. ``dummy_row_removed.patch`` makes the tiler draw nothing on the top row of the ring, and the deck reports every active unit of the new top row as on the outermost ring of sites, and every capacitor off centre by 0.71 pitch in y, because the centre of the sites moves down by half a row. ``guard_ring_removed.patch`` makes ``leaf::guard_ring_around`` leave out the second segment of the bottom side, and the deck reports the tap ring open over the 3.3 x 0.5 um of that segment.
+
 Tests
 ~~~~~
 
@@ -854,7 +909,9 @@ Tests
 
 Two tests pin the grid. Groups of 13 and 14 units, on which a 7 x 2 and a 4 x 4 grid take the same area, must take the squarer 4 x 4. The column pitch must be at least the cap, the bottom plate's 0.2 um margin and the capm.11 spacing of metal3 to the cap, as read from the PDK's Magic tech file (6.54 um), and less than 0.1 um more, and the small table's group 1 must be 4 x 2. A further test copies the sources to an empty folder and runs ``make -n`` for ``arrays``, ``figures`` and ``signoff`` there, which must send both arrays to ``tiler/tile`` and none to ``cells/draw``.
 
-The tests draw one group in Magic and hold its port labels to the netlist writer's subcircuit, run every refused table through ``tiler/tile`` and ``tiler/netlist`` and require a message and no layout, and check the ratio post-processing with errors of +-0.501% and +0.490% and -0.487% on a hand-made table, and the wiring report against hand sums. The structure check of the dummy ring, the guard ring and the centroids on the GDS is not built yet and stays open in ``signoff/pending``.
+The tests draw one group in Magic and hold its port labels to the netlist writer's subcircuit, run every refused table through ``tiler/tile`` and ``tiler/netlist`` and require a message and no layout, and check the ratio post-processing with errors of +-0.501% and +0.490% and -0.487% on a hand-made table, and the wiring report against hand sums.
+
+``tests/test_structure.py`` (pytest, from ``make test``) draws planted arrays from the maps ``tests/cases/structure_*.map`` into ``build/test/structure`` and runs the deck on them. A map gives the unit, any trimmed unit's size and a site-by-site picture of the array with dummies, empty sites, whole and trimmed units and a dummy cut off its vss track, and ``tests/structure_draw.tcl`` draws it in Magic with the tiler's own shapes and paint procedures. The maps hold two capacitors on a grid of 9 x 6 sites, ring included, less the row that two of them leave out. The clean map must pass. A side dummy missing, a corner dummy missing, a dummy cut off vss, the top dummy row missing, an inner row of sites missing and an inner column missing must each give the dummy-ring violation at the site and place of a hand calculation. A ring with one segment left out must give one gap of 3.3 x 0.5 um below the sites. C1 moved one column right must fail at +6.600 um and C1 moved up one row at +8.550 um. Two maps put C1 0.490 pitch right of the centre, which must pass at 3.234 um, and 0.510 pitch right, which must fail at 3.366 um, both from the hand sums in the maps. An array without a guard ring, a file that is not GDS, a missing file and a GDS with no capm shapes must each stop the deck with its message and status 2. Runs of a passing and a failing array, and of a failing array and a missing one, must give the worse status in either order and judge both arrays.
 
 Sign-off
 --------

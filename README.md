@@ -11,7 +11,7 @@ make          # every layout and netlist, the N2/D5 capacitor arrays and the siz
 make test     # every test
 ```
 
-`make sizing` sizes both filters of `tests/fixtures/` (the 9th-order LPF(N) and the 11th-order HPF(N)) into `build/sizing/`, and `make check-sizing` holds both results to the independent checker. `make arrays` tiles the two charge groups of the committed N2/D5 table (`blocks/tables/n2d5_form_a.json`) into `build/mag/array_g1.mag` and `array_g2.mag` and writes their netlists into `build/tiler/`. `make signoff` runs the sign-off configurations in `signoff/`.
+`make sizing` sizes both filters of `tests/fixtures/` (the 9th-order LPF(N) and the 11th-order HPF(N)) into `build/sizing/`, and `make check-sizing` holds both results to the independent checker. `make arrays` tiles the two charge groups of the committed N2/D5 table (`blocks/tables/n2d5_form_a.json`) into `build/mag/array_g1.mag` and `array_g2.mag` and writes their netlists into `build/tiler/`. `make check-arrays` holds both arrays to the structure rules of the dummy ring, the guard ring and the centroids, with the KLayout deck `tiler/structure.py` run by `$PYTHON_EXE`. `make signoff` runs the sign-off configurations in `signoff/`.
 
 ## Tools
 
@@ -22,7 +22,8 @@ make test     # every test
 | KLayout | the kit's DRC deck, array structure checks |
 | ngspice | every bench |
 | tclsh with tcllib and tcltest | the sizing tool, post-processing and tests |
-| python3 with numpy and pytest | the independent sizing checker and its tests only |
+| python3 with numpy and pytest | the independent sizing checker and its tests, and the tests of the structure deck |
+| `$PYTHON_EXE`, a python with the klayout module | the array structure deck `tiler/structure.py` |
 | patch | the planted faults of the sign-off |
 | `signoff` | sign-off |
 
@@ -37,7 +38,7 @@ The PDK is found through `PDK_ROOT`, which must hold `sky130A`.
 | `sizing/` | the cascade sizing tool (Tcl package and the command `sizing/size`) |
 | `checker/` | the numpy checker of the sizing results and its pytest tests |
 | `cells/` | one Magic Tcl drawing script and one SPICE subcircuit per leaf cell |
-| `tiler/` | the common-centroid MIM array tiler, its netlist writer and the array bench's post-processing |
+| `tiler/` | the common-centroid MIM array tiler, its netlist writer, the array bench's post-processing and the KLayout structure deck |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | tcltest suites with `cases/`, `fixtures/` and `faults/` |
