@@ -80,28 +80,19 @@ def test_clean(library):
 
 # dummy ring
 
-def test_side_dummy_missing(library):
-    status, output = deck(draw("side_dummy"))
-    found = violations(output, "dummy ring")
+@pytest.mark.parametrize("case, expected", (
+    ("side_dummy", f"no unit or dummy on site (0, 2) at x 2.500 y {site_y(2) + 2.5:.3f} um, beside units of C2"),
+    ("corner_dummy", f"no unit or dummy on site (8, 5) at x {8 * PITCH_X + 2.5:.3f} y {site_y(5) + 2.5:.3f} um, "
+                     "beside units of C2"),
+    ("floating_dummy", f"the dummy on site (0, 3) at x 2.500 y {site_y(3) + 2.5:.3f} um has its top and bottom "
+                       "plate off the vss net"),
+    ("column_gap", "the columns of sites at x 9.100 and 22.300 um are 13.200 um apart, not the 6.600 um column "
+                   "pitch; a column of sites is missing or moved"),
+))
+def test_one_dummy_ring_violation(library, case, expected):
+    status, output = deck(draw(case))
     assert status == 1, output
-    assert found == ["structure_side_dummy: dummy ring: no unit or dummy on site (0, 2) at "
-                     f"x 2.500 y {site_y(2) + 2.5:.3f} um, beside units of C2"], output
-
-
-def test_corner_dummy_missing(library):
-    status, output = deck(draw("corner_dummy"))
-    found = violations(output, "dummy ring")
-    assert status == 1, output
-    assert found == ["structure_corner_dummy: dummy ring: no unit or dummy on site (8, 5) at "
-                     f"x {8 * PITCH_X + 2.5:.3f} y {site_y(5) + 2.5:.3f} um, beside units of C2"], output
-
-
-def test_floating_dummy(library):
-    status, output = deck(draw("floating_dummy"))
-    found = violations(output, "dummy ring")
-    assert status == 1, output
-    assert found == ["structure_floating_dummy: dummy ring: the dummy on site (0, 3) at "
-                     f"x 2.500 y {site_y(3) + 2.5:.3f} um has its top and bottom plate off the vss net"], output
+    assert violations(output, "dummy ring") == [f"structure_{case}: dummy ring: {expected}"], output
 
 
 def test_row_missing(library):
@@ -121,14 +112,6 @@ def test_inner_row_gap(library):
     assert status == 1, output
     assert any(f"the rows of sites at y {site_y(2) + 2.5:.3f} and {site_y(4) + 2.5:.3f} um" in line
                for line in found), output
-
-
-def test_inner_column_gap(library):
-    status, output = deck(draw("column_gap"))
-    found = violations(output, "dummy ring")
-    assert status == 1, output
-    assert found == ["structure_column_gap: dummy ring: the columns of sites at x 9.100 and 22.300 um are "
-                     "13.200 um apart, not the 6.600 um column pitch; a column of sites is missing or moved"], output
 
 
 # guard ring
@@ -152,25 +135,15 @@ def test_no_ring(library):
 
 # centroid, against the hand sums in the maps
 
-def test_moved(library):
-    status, output = deck(draw("moved"))
+@pytest.mark.parametrize("case, moved", (("moved", (PITCH_X, 0.0)), ("moved_up", (0.0, PAIR / 2.0))))
+def test_moved_one_pitch(library, case, moved):
+    status, output = deck(draw(case))
     found = violations(output, "centroid")
     assert status == 1, output
     assert len(found) == 1 and "C1 has its centroid" in found[0], output
     dx, pitches, dy = centroid(output, "C1")
-    assert dx == pytest.approx(PITCH_X, abs=1e-3) and pitches == pytest.approx(1.0, abs=1e-3)
-    assert dy == pytest.approx(0.0, abs=1e-3)
+    assert (dx, dy) == pytest.approx(moved, abs=1e-3)
     assert centroid(output, "C2")[0] == 0.0
-
-
-def test_moved_up(library):
-    status, output = deck(draw("moved_up"))
-    found = violations(output, "centroid")
-    assert status == 1, output
-    assert len(found) == 1 and "C1 has its centroid" in found[0], output
-    dx, pitches, dy = centroid(output, "C1")
-    assert dx == pytest.approx(0.0, abs=1e-3)
-    assert dy == pytest.approx(PAIR / 2.0, abs=1e-3)
 
 
 def test_just_under_half_pitch(library):

@@ -32,14 +32,8 @@ LAYERS = {
 # metal5 and via4 carry only top tracks, so an array may be drawn without them
 OPTIONAL = {"via4", "met5"}
 
-LABELS = {
-    "li": (67, 5),
-    "met1": (68, 5),
-    "met2": (69, 5),
-    "met3": (70, 5),
-    "met4": (71, 5),
-    "met5": (72, 5),
-}
+# labels lie on datatype 5 of their metal
+LABELS = {name: (LAYERS[name][0], 5) for name in ("li", "met1", "met2", "met3", "met4", "met5")}
 
 # site centres closer than this are one column or row; a trimmed unit is centred on its
 # site to the 5 nm grid
