@@ -53,7 +53,11 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - commit 47a2aea: tcltest (275, with the placer's ratio figures and a make -n of three targets in a copy of the sources) and pytest (182), the arrays placed in um, tiles sign-off and pair sigma as above
      - 257.3
      - 241.0
+   * - 2026-12-24
+     - commit b1787cb: tcltest (275) and pytest (202, 20 of them the structure deck's planted arrays), ``make check-arrays`` on both arrays, tiles sign-off with the faults dummy_row_removed and guard_ring_removed, pair sigma as above
+     - 261.7
+     - 249.6
 
-The tiles sign-off alone, ``signoff run signoff/tiles.toml`` with both arrays, took 108.8 s wall and 120.2 s user on two pinned cores at commit eec83d0, 71 s of it the linf_min_max fault.
+The tiles sign-off alone, ``signoff run signoff/tiles.toml`` with both arrays, took 108.8 s wall and 120.2 s user on two pinned cores at commit eec83d0, 71 s of it the linf_min_max fault. At commit b1787cb the three faults took 60 s together.
 
 tcl, tcllib, numpy and pytest were already installed on that machine, so the time holds no package download. On a new machine ``apt-get update`` and the install add to the first step.

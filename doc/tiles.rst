@@ -874,7 +874,7 @@ Sites are the centres of the units' bounding boxes. Centres within 0.05 um of ea
 
 The deck does not judge the spacing or the size of the shapes (DRC), whether the drawn units match the netlist (LVS), how the tracks are wired beyond the nets that it joins, or whether the placement balances gradients and the bowl (the placement report). A capacitor with one plate on vss is taken for a dummy, which no array of the tiler has, since its ports are the capacitors' two plates and vss. The centroid is weighted by drawn area. The placement report weights a trimmed unit by its fraction of a unit's capacitance from the table, so the two differ by up to 0.001 pitch on the N2/D5 arrays.
 
-On the arrays of the committed N2/D5 table, ``make check-arrays`` printed the following in the run of ``.ci/run`` on a clean clone of this change (2026-12-24):
+On the arrays of the committed N2/D5 table, ``make check-arrays`` printed the following in the run of ``.ci/run`` on a clean clone at commit b1787cb (2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -900,7 +900,7 @@ On the arrays of the committed N2/D5 table, ``make check-arrays`` printed the fo
 
 The largest offset is 0.008 pitch, against the limit of 0.5 pitch (3.300 um in x, 5.075 um and 5.875 um in y). Both guard rings are closed and every dummy has both plates on vss.
 
-Two planted faults in ``tests/faults/`` are run by the sign-off on a copy of the project, with ``make arrays`` as the build and ``make check-arrays`` as the test. ``dummy_row_removed.patch`` makes the tiler draw nothing on the top row of the ring, and the deck reports every active unit of the new top row as on the outermost ring of sites, and every capacitor off centre by 0.71 pitch in y, because the centre of the sites moves down by half a row. ``guard_ring_removed.patch`` makes ``leaf::guard_ring_around`` leave out the second segment of the bottom side, and the deck reports the tap ring open over the 3.3 x 0.5 um of that segment.
+Two planted faults in ``tests/faults/`` are run by the sign-off on a copy of the project, with ``make arrays`` as the build and ``make check-arrays`` as the test. ``dummy_row_removed.patch`` makes the tiler draw nothing on the top row of the ring, and the deck reports every active unit of the new top row as on the outermost ring of sites, and every capacitor off centre by 0.66 to 0.67 pitch in y in array_g1 and 0.71 pitch in array_g2, because the centre of the sites moves down by half a row. These figures come from the deck run by hand on a copy of the project at commit b1787cb with the patch applied. ``guard_ring_removed.patch`` makes ``leaf::guard_ring_around`` leave out the second segment of the bottom side, and the deck reports the tap ring open over the 3.3 x 0.5 um of that segment.
 
 Tests
 ~~~~~
@@ -916,7 +916,7 @@ The tests draw one group in Magic and hold its port labels to the netlist writer
 Sign-off
 --------
 
-``signoff run signoff/tiles.toml`` judges the twelve cells of the table and the two arrays. On the run of 2026-12-24 every cell passed drc and pex, and every cell but the three guard-ring cells passed lvs. Those three stay open with a 'tool:' reason, as given in the guard-ring section. The array_ratio row was met at all three corners. The verdict was SIGNOFF OPEN.
+``signoff run signoff/tiles.toml`` judges the twelve cells of the table and the two arrays. On the run of 2026-12-24 every cell passed drc and pex, and every cell but the three guard-ring cells passed lvs. Those three stay open with a 'tool:' reason, as given in the guard-ring section. The array_ratio row was met at all three corners. The verdict was SIGNOFF OPEN. In the run of ``.ci/run`` at commit b1787cb the faults check caught all three planted faults: dummy_row_removed and guard_ring_removed with ``make check-arrays`` and linf_min_max with ``make check-sizing``.
 
 .. list-table::
    :header-rows: 1
