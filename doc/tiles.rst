@@ -900,7 +900,7 @@ On the arrays of the committed N2/D5 table, ``make check-arrays`` printed the fo
 
 The largest offset is 0.008 pitch, against the limit of 0.5 pitch (3.300 um in x, 5.075 um and 5.875 um in y). Both guard rings are closed and every dummy has both plates on vss.
 
-Two planted faults in ``tests/faults/`` are run by the sign-off on a copy of the project, with ``make arrays`` as the build and ``make check-arrays`` as the test. ``dummy_row_removed.patch`` makes the tiler draw nothing on the top row of the ring, and the deck reports every active unit of the new top row as on the outermost ring of sites, and every capacitor off centre by 0.66 to 0.67 pitch in y in array_g1 and 0.71 pitch in array_g2, because the centre of the sites moves down by half a row. These figures come from the deck run by hand on a copy of the project at commit b1787cb with the patch applied. ``guard_ring_removed.patch`` makes ``leaf::guard_ring_around`` leave out the second segment of the bottom side, and the deck reports the tap ring open over the 3.3 x 0.5 um of that segment.
+Two planted faults in ``tests/faults/`` are run by the sign-off on a copy of the project, with ``make arrays`` as the build and ``make check-arrays`` as the test. ``dummy_row_removed.patch`` makes the tiler draw nothing on the top row of the ring, and the deck reports every active unit of the new top row as on the outermost ring of sites, and every capacitor off centre by 0.66 to 0.67 pitch in y in array_g1 and 0.71 pitch in array_g2, because the centre of the sites moves down by half a row. These figures come from ``make arrays check-arrays`` run by hand on a clone of commit 9286016 with the patch applied. ``guard_ring_removed.patch`` makes ``leaf::guard_ring_around`` leave out the second segment of the bottom side, and the deck reports the tap ring open over the 3.3 x 0.5 um of that segment.
 
 Tests
 ~~~~~
