@@ -911,7 +911,7 @@ Two tests pin the grid. Groups of 13 and 14 units, on which a 7 x 2 and a 4 x 4 
 
 The tests draw one group in Magic and hold its port labels to the netlist writer's subcircuit, run every refused table through ``tiler/tile`` and ``tiler/netlist`` and require a message and no layout, and check the ratio post-processing with errors of +-0.501% and +0.490% and -0.487% on a hand-made table, and the wiring report against hand sums.
 
-``tests/test_structure.py`` (pytest, from ``make test``) draws planted arrays from the maps ``tests/cases/structure_*.map`` into ``build/test/structure`` and runs the deck on them. A map gives the unit, any trimmed unit's size and a site-by-site picture of the array with dummies, empty sites, whole and trimmed units and a dummy cut off its vss track, and ``tests/structure_draw.tcl`` draws it in Magic with the tiler's own shapes and paint procedures. The maps hold two capacitors on a grid of 9 x 6 sites, ring included, less the row that two of them leave out. The clean map must pass. A side dummy missing, a corner dummy missing, a dummy cut off vss, the top dummy row missing, an inner row of sites missing and an inner column missing must each give the dummy-ring violation at the site and place of a hand calculation. A ring with one segment left out must give one gap of 3.3 x 0.5 um below the sites. C1 moved one column right must fail at +6.600 um and C1 moved up one row at +8.550 um. Two maps put C1 0.490 pitch right of the centre, which must pass at 3.234 um, and 0.510 pitch right, which must fail at 3.366 um, both from the hand sums in the maps. An array without a guard ring, a file that is not GDS, a missing file and a GDS with no capm shapes must each stop the deck with its message and status 2. Runs of a passing and a failing array, and of a failing array and a missing one, must give the worse status in either order and judge both arrays.
+``tests/test_structure.py`` (pytest, from ``make test``) draws planted arrays from the maps ``tests/cases/structure_*.map`` into ``build/test/structure`` and runs the deck on them. A map gives the unit, any trimmed unit's size and a site-by-site picture of the array with dummies, empty sites, whole and trimmed units and a dummy cut off its vss track, and ``tests/structure_draw.tcl`` draws it in Magic with the tiler's own shapes and paint procedures. The maps hold two capacitors on a grid of 9 x 6 sites, ring included, less the row that two of them leave out. The clean map must pass. A side dummy missing, a corner dummy missing, a dummy cut off vss, the top dummy row missing, an inner row of sites missing and an inner column missing must each give the dummy-ring violation at the site and place of a hand calculation. A ring with one segment left out must give one gap of 3.3 x 0.5 um below the sites. A ring drawn one segment in from every side, across the outer dummies, must report the MIM that lies outside it. C1 moved one column right must fail at +6.600 um and C1 moved up one row at +8.550 um. Two maps put C1 0.490 pitch right of the centre, which must pass at 3.234 um, and 0.510 pitch right, which must fail at 3.366 um, both from the hand sums in the maps. An array without a guard ring, a file that is not GDS, a missing file and a GDS with no capm shapes must each stop the deck with its message and status 2. Runs of a passing and a failing array, and of a failing array and a missing one, must give the worse status in either order and judge both arrays.
 
 Sign-off
 --------

@@ -147,6 +147,17 @@ switch -- $ring {
     none {
         set items [lsearch -all -inline -not -index 0 $items ring]
     }
+    small {
+        # one segment in from every side, across the outer dummies
+        set items [lmap item $items {
+            if {[lindex $item 0] ne "ring"} {
+                set item
+            } else {
+                lassign $item kind x0 y0 x1 y1
+                list ring [expr {$x0 + 3.3}] [expr {$y0 + 3.3}] [expr {$x1 - 3.3}] [expr {$y1 - 3.3}]
+            }
+        }]
+    }
     gap {
         # the corners are placed first, then the bottom and top segments in turns, so the
         # seventh cell is the bottom side's second segment

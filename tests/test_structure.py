@@ -127,6 +127,14 @@ def test_ring_gap(library):
     assert "guard ring open" in output
 
 
+def test_ring_inside_dummies(library):
+    status, output = deck(draw("ring_small"))
+    found = violations(output, "guard ring")
+    assert status == 1, output
+    assert found and all("MIM lies outside the tap ring, centred at" in line for line in found), output
+    assert "guard ring closed, with MIM shapes outside" in output
+
+
 def test_no_ring(library):
     status, output = deck(draw("no_ring"))
     assert status == 2, output

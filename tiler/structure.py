@@ -342,10 +342,11 @@ def judge(path):
         violations.append(Violation("guard ring", "the array has no p+ tap under metal1"))
         ring_text = "missing"
     elif loops and enclosing is None:
+        ring_text = "closed, with MIM shapes outside"
         holes = db.Region(loops).holes()
         for polygon in (capm - holes).merged().each():
             centre = polygon.bbox().center()
-            violations.append(Violation("guard ring", "a MIM shape lies outside the tap ring, at "
+            violations.append(Violation("guard ring", "MIM lies outside the tap ring, centred at "
                                         f"{place(centre.x * dbu, centre.y * dbu)}"))
     elif enclosing is None:
         grow = int(round(RING_CLOSING / dbu))
