@@ -99,12 +99,13 @@ class Array:
 
         missing = []
         self.index = {}
+        self.region = {}
         for name, pair in LAYERS.items():
             index = layer_index(self.layout, pair)
-            empty = index is None or db.Region(self.top.begin_shapes_rec(index)).is_empty()
-            if empty and name not in OPTIONAL:
-                missing.append(f"{name} ({pair[0]}/{pair[1]})")
             self.index[name] = index
+            self.region[name] = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+            if self.region[name].is_empty() and name not in OPTIONAL:
+                missing.append(f"{name} ({pair[0]}/{pair[1]})")
         if "capm (89/44)" in missing:
             raise Unjudged(f"{path}: the array has no MIM shapes on capm (89/44)")
         if len(missing) == 1:
@@ -112,15 +113,8 @@ class Array:
         if missing:
             raise Unjudged(f"{path}: layers {', '.join(missing)} are missing or empty")
 
-        self.region = {name: self.shapes(name) for name in LAYERS}
         self.connect()
         self.name_nets()
-
-    def shapes(self, name):
-        index = self.index[name]
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index))
 
     def connect(self):
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
