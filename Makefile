@@ -17,9 +17,9 @@ ARRAY_TABLE := blocks/tables/n2d5_form_a.json
 ARRAY_CELLS := $(foreach cell,mim_unit mim_dummy_top guard_ring_half guard_ring_corner,build/mag/$(cell).mag)
 ARRAYS := array_g1 array_g2
 
-.PHONY: all layouts arrays check-arrays array-wiring figures sizing check-sizing test signoff pair-sigma switch-op mirror-step clean
+.PHONY: all layouts arrays blocks crossings check-arrays array-wiring figures sizing check-sizing test signoff pair-sigma switch-op mirror-step bias-op clean
 
-all: layouts arrays sizing
+all: layouts arrays blocks sizing
 
 layouts: $(LAYOUTS)
 
@@ -52,6 +52,19 @@ figures: layouts arrays
 	$(PYTHON_EXE) doc/render_cells.py build/mag doc/figures
 	$(PYTHON_EXE) doc/render_cells.py build/mag doc/figures $(ARRAYS)
 
+# bias generator: its parts from its own table, then the block from its script
+BIAS_TABLE := blocks/bias.library
+BIAS_PARTS := $(shell sed -e '/^\#/d' -e '/^ *$$/d' $(BIAS_TABLE) | cut -d ' ' -f 1)
+BIAS_CELLS := $(foreach cell,poly_resistor_bias mim_unit guard_ring_half guard_ring_corner,build/mag/$(cell).mag)
+
+blocks: build/mag/bias.mag build/mag/bias.gds
+
+$(BIAS_PARTS:%=build/mag/%.mag): build/mag/%.mag: $(BIAS_TABLE) $(wildcard cells/*.tcl) cells/draw
+	cells/draw --table $(BIAS_TABLE) $* build/mag
+
+build/mag/bias.mag build/mag/bias.gds &: $(BIAS_PARTS:%=build/mag/%.mag) $(BIAS_CELLS) blocks/bias.tcl blocks/draw.tcl blocks/draw
+	blocks/draw bias build/mag
+
 sizing: $(SIZING) $(QUANTISED) $(SECTION_TABLE)
 
 build/sizing/%.json: tests/fixtures/%.filter $(SIZING_SOURCES)
@@ -79,8 +92,28 @@ test:
 	python3 -m pytest -q -p no:cacheprovider checker tests/test_structure.py || status=1; \
 	exit $$status
 
-signoff: layouts arrays
+signoff: layouts arrays blocks
 	signoff run signoff/tiles.toml
+	signoff run signoff/biquad.toml
+
+# the bias bench at the three corners and every crossing of signoff/crossings.toml, outside CI
+CROSSINGS := tt ss_cold ff_hot $(shell awk '/^\[\[corner\]\]/ {corner = 1; next} corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/crossings.toml)
+
+crossings: blocks
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    echo "bias at $$corner"; \
+	    signoff sim signoff/crossings.toml bias --corner $$corner > build/crossings/$$corner.sim 2>&1 || \
+	        { tail -5 build/crossings/$$corner.sim; exit 1; }; \
+	    cp build/signoff/biquad-crossings.sim.bias/spec/bias/$$corner/run.log build/crossings/$$corner.log || exit 1; \
+	done
+	tclsh benches/spread.tcl $(CROSSINGS:%=build/crossings/%.log)
+	@for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml bias_startup --corner $$corner > build/crossings/startup_$$corner.sim 2>&1 || \
+	        { tail -5 build/crossings/startup_$$corner.sim; exit 1; }; \
+	    grep -o "^bias_startup $$corner: settle_us=[0-9.e+-]*" build/crossings/startup_$$corner.sim || \
+	        { echo "crossings: no start-up time at $$corner"; exit 1; }; \
+	done
 
 # the pair bench's mismatch samples of the last sign-off run against the figure of the gate area
 pair-sigma:
@@ -99,6 +132,13 @@ endef
 switch-op: benches/switch_op.sp cells/switch_pair.spice
 	$(call tt_deck,switch_op)
 	grep -E '^(ron_mid_kohm|@m)' build/switch_op/switch_op.log
+
+# the bias schematic at tt, for the start-up currents in doc/bias.rst
+BIAS_SCHEMATICS := blocks/bias.spice $(BIAS_PARTS:%=blocks/%.spice) cells/poly_resistor_bias.spice cells/mim_unit.spice
+
+bias-op: benches/bias_op.sp $(BIAS_SCHEMATICS)
+	$(call tt_deck,bias_op)
+	grep -E '^(diode_a|kick_a|hold_a|iop1_ua|kick_v|p_minus_x_v) ' build/bias_op/bias_op.log
 
 # one finger of the nfet mirror stepped from its vgs to vdd/2 at tt, the second simulation in doc/tiles.rst
 mirror-step: benches/mirror_step.sp

@@ -39,13 +39,19 @@ A procedure NAME is split as in the PDK's own generators. ``leaf::NAME_defaults`
    * - guard_ring_corner
      - none
      -
+   * - poly_resistor
+     - w, l of one segment, segments
+     - w or l under 0.35, segments not a whole number of at least 1
+   * - mos
+     - type (nfet or pfet), w, l, fingers
+     - any other type, w under 0.42, l under 0.5, fingers not a whole number of at least 1
 
-The least length of 0.5 um is that of the g5v0d10v5 devices in the PDK.
+The least length of 0.5 um is that of the g5v0d10v5 devices in the PDK. The mos procedure draws one device of parallel fingers between two dummies, with its own tap and the ports d, g, s and b. It has no cell in ``cells/library``, because the blocks call it from tables of their own, the bias generator from ``blocks/bias.library``.
 
 Extraction
 ----------
 
-Cells with MOS devices (switch_pair, mirror, mirror_p, mirror_x2, diff_pair and diff_pair_x2) are extracted with wire resistance, ``parasitics = "rc"`` in ``signoff/tiles.toml``. The MIM cells, the arrays and the guard-ring cells contain no MOS device and keep capacitance alone (``"c"``), because Magic's resistance extraction can fail on cells with no MOS.
+Cells with MOS devices (switch_pair, mirror, mirror_p, mirror_x2, diff_pair and diff_pair_x2) are extracted with wire resistance, ``parasitics = "rc"`` in ``signoff/tiles.toml``. The MIM cells, the arrays, the guard-ring cells and the poly resistors contain no MOS device and keep capacitance alone (``"c"``), because Magic's resistance extraction can fail on cells with no MOS.
 
 MIM unit
 --------
@@ -494,6 +500,67 @@ The thick-oxide marker and the p+ implant that Magic adds in the GDS reach 0.185
 
 ``tests/ring.test`` draws a ring of 3 x 4 segments (a 19.8 x 26.4 um box) from the procedure. Magic's full rules find no error in the flattened ring, and the PDK's KLayout deck finds none in its GDS. The tap, li and metal1 each merge into one shape with one hole, and the hole is exactly the box. signoff's lvs refuses these three cells because their schematics hold no device, so they stay open in ``signoff/pending`` with a reason that starts with 'tool:'. In its place, the test extracts each cell and the 3 x 4 ring in Magic and requires one port, ring, and no device.
 
+Poly resistor
+-------------
+
+``poly_resistor`` is a sky130_fd_pr__res_high_po resistor of straight segments in series. The segments are xhrpoly bodies w wide and l long, placed side by side along x at a pitch of w + 0.21 um (poly.2). Both ends of every body carry an xpc head 2.16 um long, the extension of xpc over xhrpoly that Magic's rules require. Every head is covered by li and metal1 of its own size, with a column of mcon 0.06 um inside its edges, and Magic generates the licon slots in the GDS. Neighbouring heads are joined on metal1, at the top and bottom in turn, so the current runs up and down the segments in a serpentine. A p+ substrate tap of thick-oxide tap (mvpsd) runs along the bottom, 0.48 um below the lower heads (poly.9), with a row of contacts, li and metal1. The tap is as long as the row of segments, and at least 0.41 um to hold one contact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - a
+     - metal1
+     - lower head of the first segment
+   * - b
+     - metal1
+     - free head of the last segment, the lower one for an even number of segments and the upper one for an odd number
+   * - vss
+     - metal1
+     - substrate tap
+
+The cell measures segments x (w + 0.21) - 0.21 um across (at least 0.41 um) and l + 5.09 um high. A width under 0.35 um, the least that the PDK allows for res_high_po (P+ poly.1a), is refused. A length under 0.35 um is refused as well, because Magic applies the xhrpoly width rule along the body too. Every width on the 5 nm grid from 0.35 um upwards is drawn, including widths between the PDK's fixed-width models (0.35, 0.69, 1.41, 2.85 and 5.73 um). At 0.35, 0.69, 1.41 and 2.85 um Magic extracts the fixed-width model (for example sky130_fd_pr__res_high_po_0p35, which carries no w), and at the widths tried between them (0.355, 0.36 and 0.5 um) the generic sky130_fd_pr__res_high_po with its w. In the simulation library each fixed-width model is the generic model at its width, and signoff's lvs reads the width from the model name, so the schematics use the generic model throughout. signoff's drc, lvs and pex passed at w x l of 0.35 x 0.35 um in one segment, 0.5 x 2 um in three, 1.41 x 1 um in five and 2.85 x 3 um in two, and lvs at widths of 0.355, 0.36 and 0.69 um, in a scratch configuration run on 2026-12-24.
+
+Magic's extraction rule adds 0.16 um to the drawn body length, the 0.08 um by which the resistor marker (66/13) reaches into each head in the GDS. The schematics therefore give l = 5.16 um and l = 19.46 um for bodies drawn 5.0 um and 19.3 um long, and w as drawn.
+
+The model in ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice`` gives each segment a body of 317.39 Ohm/sq over (l + 0.247) / weff squares and a head term of 345.83 Ohm um / (weff + 0.1558), with weff = w - 0.001 - 0.0672 max(0.69 - w, 0) and l the extracted length. The table gives the figures of that formula at the model's nominal temperature of 30 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - w x l drawn (um)
+     - segments
+     - l extracted (um)
+     - body, each segment (kOhm)
+     - heads, each segment (kOhm)
+     - resistance (kOhm)
+     - size (um)
+   * - poly_resistor_small
+     - 1.41 x 5.0
+     - 2
+     - 5.16
+     - 1.218
+     - 0.221
+     - 2.878
+     - 3.03 x 10.09
+   * - poly_resistor_bias
+     - 0.35 x 19.3
+     - 18
+     - 19.46
+     - 19.178
+     - 0.718
+     - 358.1
+     - 9.87 x 24.39
+
+``poly_resistor_bias`` is the resistor of the bias generator. Its size may be changed in its line of ``cells/library`` alone, since the procedure places everything from the parameters, but ``cells/poly_resistor_bias.spice`` must then be written again with the new w, l as extracted and number of segments, and the bias layout (``blocks/bias.tcl``) refuses a resistor whose size differs from its floorplan. The simulation library in ``$PDK_ROOT/sky130A/libs.tech/combined`` sets the body to 325 Ohm/sq at the typical corner, so an ngspice operating point of the two schematics at tt and 27 C gave 2.933 kOhm and 365.8 kOhm (run of 2026-12-24). Its high and low resistor corners set the body to 370 and 277 Ohm/sq and scale the head term by 1.125 and 0.875.
+
+``signoff extract signoff/tiles.toml poly_resistor_bias`` (run of 2026-12-24) wrote 18 instances of sky130_fd_pr__res_high_po_0p35 with l = 19.46 um in one series string from a to b. The pex check of the same day gave 14.83 fF of wiring capacitance for poly_resistor_bias and 2.97 fF for poly_resistor_small.
+
+``tests/cells.test`` draws both cells and the least size (0.35 x 0.35 um in one segment), and requires a refusal for a width of 0.345 um, lengths of 0.345 um and 0, a width off the 5 nm grid, and 0 or 2.5 segments.
+
 Capacitor arrays
 ----------------
 
@@ -916,7 +983,7 @@ The tests draw one group in Magic and hold its port labels to the netlist writer
 Sign-off
 --------
 
-``signoff run signoff/tiles.toml`` judges the twelve cells of the table and the two arrays. On the run of 2026-12-24 every cell passed drc and pex, and every cell but the three guard-ring cells passed lvs. Those three stay open with a 'tool:' reason, as given in the guard-ring section. The array_ratio row was met at all three corners. The verdict was SIGNOFF OPEN. In the run of ``.ci/run`` at commit b1787cb the faults check caught all three planted faults: dummy_row_removed and guard_ring_removed with ``make check-arrays`` and linf_min_max with ``make check-sizing``.
+``signoff run signoff/tiles.toml`` judges the fourteen cells of the table and the two arrays. On the run of 2026-12-24, before the poly resistors were added, every cell passed drc and pex, and every cell but the three guard-ring cells passed lvs. Those three stay open with a 'tool:' reason, as given in the guard-ring section. The array_ratio row was met at all three corners. The verdict was SIGNOFF OPEN. In the run of ``.ci/run`` at commit b1787cb the faults check caught all three planted faults: dummy_row_removed and guard_ring_removed with ``make check-arrays`` and linf_min_max with ``make check-sizing``. poly_resistor_small and poly_resistor_bias passed drc, lvs and pex in ``signoff run signoff/tiles.toml --only drc,lvs,pex`` (run of 2026-12-24), in which the other cells gave the same results as before.
 
 .. list-table::
    :header-rows: 1
@@ -947,6 +1014,10 @@ Sign-off
      - 3.19
    * - guard_ring_corner
      - 0.76
+   * - poly_resistor_small
+     - 36.24
+   * - poly_resistor_bias
+     - 262.55
    * - array_g1
      - 11791
    * - array_g2
@@ -957,4 +1028,4 @@ The areas are those of the GDS bounding box, with the implants that Magic adds.
 Pictures
 --------
 
-``doc/figures/`` holds a picture of every cell and of both arrays, named after it (for example ``doc/figures/diff_pair.png``). They were rendered from the GDS in ``build/mag/`` with the PDK's KLayout layer colours by ``doc/render_cells.py`` (``make figures``), run with ``$PYTHON_EXE``.
+``doc/figures/`` holds a picture of both arrays and of every cell but the two poly resistors, named after it (for example ``doc/figures/diff_pair.png``). They were rendered from the GDS in ``build/mag/`` with the PDK's KLayout layer colours by ``doc/render_cells.py`` (``make figures``), run with ``$PYTHON_EXE``.

@@ -57,7 +57,7 @@ proc signoff_cells {path} {
 test cells-0 {the sign-off judges exactly the cells of the library table and the two arrays} -body {
     set judged [signoff_cells [file join $root signoff tiles.toml]]
     list [lsort [lsearch -all -inline -not -glob $judged array_*]] [lsearch -all -inline -glob $judged array_*] [llength $cells]
-} -result [list [lsort $cells] {array_g1 array_g2} 12]
+} -result [list [lsort $cells] {array_g1 array_g2} 14]
 
 foreach cell $cells {
     test cells-draw-$cell "$cell draws in batch magic" -body {
@@ -183,6 +183,12 @@ foreach {cell pattern} {
     pair_no_fingers {*diff_pair: fingers = '0' refused*}
     pair_six {*diff_pair: fingers = '6' refused*}
     pair_short {*diff_pair: l = '0.495' refused*}
+    resistor_narrow {*poly_resistor: w = '0.345' refused, a res_high_po segment must be at least 0.35 um wide*}
+    resistor_short {*poly_resistor: l = '0.345' refused*}
+    resistor_no_length {*poly_resistor: l = '0' refused*}
+    resistor_off_grid {*poly_resistor: w = '1.412' refused, it is not on the 5 nm grid*}
+    resistor_no_segments {*poly_resistor: segments = '0' refused*}
+    resistor_half_segment {*poly_resistor: segments = '2.5' refused, it must be a whole number*}
 } {
     test cells-refuse-$cell "$cell is refused" -body {
         lassign [run_draw $cell $scratch {} $table] code output
@@ -191,7 +197,7 @@ foreach {cell pattern} {
 }
 
 # the same procedures just inside their limits
-foreach cell {mim_least switch_least mirror_least pair_least} {
+foreach cell {mim_least switch_least mirror_least pair_least resistor_least} {
     test cells-least-$cell "$cell draws at its least sizes" -body {
         lindex [run_draw $cell $scratch {} $table] 0
     } -result 0
@@ -221,5 +227,47 @@ test ports-missing-file {a missing layout fails the port check} -body {
 test ports-no-subckt {a schematic without the cell fails the port check} -body {
     port_problems [file join $cases ports_clean.mag] [file join $cases ports.spice] other
 } -returnCodes error -match glob -result {*no subcircuit other*}
+
+# the mos procedure, from its own table
+set mos_table [file join $cases cells_mos.table]
+source [file join $root tests drc.tcl]
+
+foreach {cell pattern} {
+    mos_nokit {*mos: type = 'nokit' refused*}
+    mos_no_fingers {*mos: fingers = '0' refused*}
+    mos_half_finger {*mos: fingers = '1.5' refused, it must be a whole number*}
+    mos_narrow {*mos: w = '0.415' refused, a finger must be at least 0.42 um wide*}
+    mos_short {*mos: l = '0.495' refused*}
+    mos_off_grid {*mos: l = '8.002' refused, it is not on the 5 nm grid*}
+} {
+    test cells-refuse-$cell "$cell is refused" -body {
+        lassign [run_draw $cell $scratch {} $mos_table] code output
+        list $code [string match $pattern $output] [file exists [file join $scratch $cell.mag]]
+    } -result {1 1 0}
+}
+
+foreach cell {mos_least mos_least_p mos_least_even} {
+    test cells-least-$cell "$cell draws at its least sizes with no error in magic's full rules" -body {
+        set code [lindex [run_draw $cell $scratch {} $mos_table] 0]
+        list $code [drc_magic_errors $scratch $cell]
+    } -result {0 0}
+}
+
+# the parts of the bias generator, and the block drawn from them
+set bias_table [file join $root blocks bias.library]
+foreach cell [dict keys [leaf::table $bias_table]] {
+    test cells-draw-$cell "$cell draws from the bias table" -body {
+        lindex [run_draw $cell $scratch {} $bias_table] 0
+    } -result 0
+
+    test cells-ports-$cell "$cell has exactly its ports labelled on metal" -body {
+        port_problems [file join $scratch $cell.mag] [file join $root blocks $cell.spice] $cell
+    } -result {}
+}
+
+test cells-block-bias {the bias generator draws from its parts and has exactly its ports labelled on metal} -body {
+    set status [catch {exec [file join $root blocks draw] bias $scratch 2>@1} output]
+    list $status [port_problems [file join $scratch bias.mag] [file join $root blocks bias.spice] bias]
+} -result {0 {}}
 
 cleanupTests
