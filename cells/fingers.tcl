@@ -88,3 +88,21 @@ proc leaf::finger_tap {type x0 x1 y} {
     rect mcon [expr {$x0 + 0.12}] $y [expr {$x1 - 0.12}] $y1
     rect m1 [expr {$x0 + 0.04}] [expr {$y - 0.06}] [expr {$x1 - 0.04}] [expr {$y1 + 0.06}]
 }
+
+# dummy gates at both row ends tied to the rail below the row, and the row's own tap
+# (in an n-well of its own for the pfet); returns the tap's contact row
+proc leaf::row_ends {type l w gates} {
+    foreach gate [list 0 [expr {$gates - 1}]] {
+        set x [leaf::gate_left $l $gate]
+        rect poly $x -0.455 [expr {$x + $l}] [expr {$w + 0.13}]
+        leaf::gate_contact [leaf::gate_contact_left $l $gate] -0.405
+    }
+
+    set tap -0.87
+    set length [leaf::row_length $l $gates]
+    leaf::finger_tap $type 0 $length $tap
+    if {$type eq "pfet"} {
+        rect nwell -0.33 [expr {$tap - 0.39}] [expr {$length + 0.33}] [expr {$w + 0.33}]
+    }
+    return $tap
+}

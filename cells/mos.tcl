@@ -47,19 +47,7 @@ proc leaf::mos_draw {parameters} {
         }
     }
 
-    # dummy gates tied to the rail below the row
-    foreach gate [list 0 $last] {
-        set x [leaf::gate_left $l $gate]
-        rect poly $x -0.455 [expr {$x + $l}] [expr {$w + 0.13}]
-        leaf::gate_contact [leaf::gate_contact_left $l $gate] -0.405
-    }
-
-    # own tap, in an n-well of its own for the pfet
-    set tap -0.87
-    leaf::finger_tap $type 0 $length $tap
-    if {$type eq "pfet"} {
-        rect nwell -0.33 [expr {$tap - 0.39}] [expr {$length + 0.33}] [expr {$w + 0.33}]
-    }
+    set tap [leaf::row_ends $type $l $w $gates]
 
     pin d m2 0.01 $drain_bus [expr {$length - 0.01}] $drain_top
     pin g m1 0.01 $gate_bus [expr {$length - 0.01}] $gate_top
