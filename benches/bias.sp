@@ -32,9 +32,12 @@ let ibias_ua = idd_ua - iop1_ua - iop2_ua - ivcm_ua - iosc_ua
 let iref_ua = ibias_ua * 0.75
 let vgs_v = v(xdut.a)
 
+* the start-up diode from p to x must stay a threshold short of conducting
+let p_minus_x_v = v(xdut.p) - v(xdut.x)
+
 print iop1_ua iop2_ua ivcm_ua iosc_ua
 print iop1_ratio iop2_ratio ivcm_ratio iosc_ratio
-print idd_ua ibias_ua iref_ua vgs_v
+print idd_ua ibias_ua iref_ua vgs_v p_minus_x_v
 .endc
 
 .end

@@ -34,7 +34,7 @@ Ports
      - 2.0
      - reference of the oscillator
 
-Every output is the drain of a pfet mirror at vdd, so a consumer takes it into an nfet diode of its own and mirrors it to the current it needs. The op-amps need only nfet gate voltages (tail and second-stage sink), so a sourced reference serves all four consumers. The outputs hold their ratio down to about 1.5 V below vdd. The benches hold each output at 1.0 V, about the gate-source voltage of a consumer's diode.
+Every output is the drain of a pfet mirror at vdd, so a consumer takes it into an nfet diode of its own and mirrors it to the current it needs. The op-amps need only nfet gate voltages (tail and second-stage sink), so a sourced reference serves all four consumers. The benches hold each output at 1.0 V, about the gate-source voltage of a consumer's diode.
 
 Circuit
 -------
@@ -105,7 +105,7 @@ Sizes
 
 The current is set by R. At the typical corner Vgs1 is 1.08 V, and 18 segments of 0.35 x 19.3 um give 365.8 kOhm in the simulation library (325 Ohm/sq body at tt, 27 C), so I_R is 2.95 uA and the op-amp outputs land at 3.0 uA. The segment length was chosen for that, on the 5 nm grid. The width of 0.35 um is the least that the PDK allows for res_high_po and gives the most resistance for the area.
 
-m1 runs at about 1 uA with W / L = 0.25, in moderate inversion. There the rise of its overdrive with temperature offsets part of the fall of the threshold, so the current moves less over temperature than at a wide, weakly inverted m1. A narrower m1 raises Vgs1 and with it the voltage on x (Vgs1 + Vgs2), which at 2.7 V and -40 C leaves too little for Xcore's output. The operating points of schematic decks that were not kept in the repository gave, over the crossings below, 0.69 to 1.47 times the typical current for m1 at 10 / 4 um, 0.74 to 1.39 at 2 / 8 um, and a ratio of 0.81 at tt and 2.7 V for m1 at 1 / 16 um, where the headroom runs out.
+m1 runs at about 1 uA with W / L = 0.25, with an overdrive of about 0.3 V. At that density the rise of the overdrive with temperature, as the mobility falls, offsets part of the fall of the threshold, so the current moves less over temperature than at a wide m1 near weak inversion. A narrower m1 raises Vgs1 and with it the voltage on x (Vgs1 + Vgs2), which at 2.7 V and -40 C leaves too little for Xcore's output. The operating points of schematic decks that were not kept in the repository gave, over the crossings below, 0.69 to 1.47 times the typical current for m1 at 10 / 4 um, 0.74 to 1.39 at 2 / 8 um, and a ratio of 0.81 at tt and 2.7 V for m1 at 1 / 16 um, where the headroom runs out.
 
 At ss_cold x sits at 2.52 V of 2.7 V, so Xcore's output fingers have only 0.18 V across them and leave saturation. m1 then receives less than I_R / 3 and its Vgs falls, which costs about 1% of I_R there. The extracted ratio at ss_cold (0.968) includes it.
 
@@ -117,7 +117,7 @@ Start-up
 The loop also has a stable state with no current, in which p sits near vdd and x and a near vss. Two paths leave it.
 
 - Kick: while vdd ramps up, Xcap carries kick up with it. Xkick then draws current from p into the resistor, which turns on the pfet mirrors and raises a. Once a reaches the threshold of Xhold, Xhold pulls kick to vss and Xkick turns off with its gate about 1.1 V below its source. In operation no current flows in this path, because the capacitor blocks DC and Xhold has no load but kick.
-- Diode: Xstart conducts from p to x while p lies a threshold above x, which lifts x until m2 turns on. In operation p - x lies between -1.1 V and +0.3 V at the three corners, well short of the diode's threshold with its source at x. It restarts a stalled loop at a steady supply where vdd exceeds about three thresholds, as at tt. At 2.7 V and -40 C it leaves only the slow growth from leakage: without the kick, the extracted bias first started 17.3 us after the start of the ramp at ss_cold (sign-off run of 2026-12-24 before the kick parts were added).
+- Diode: Xstart conducts from p to x while p lies a threshold above x, which lifts x until m2 turns on. In operation the bias bench prints p - x (``p_minus_x_v``), which lies between -1.12 V (ss_cold) and +0.30 V (ff_hot) at the corners and crossings, well short of the diode's threshold with its source at x. The diode alone can lift x only to a threshold below p, which at 2.7 V and -40 C is short of m2's threshold, so there the loop leaves the zero state only by slow growth from leakage. An earlier layout without the kick parts started 8.5 us after the start of the ramp at tt but 17.3 us at ss_cold (sign-off run of 2026-12-24), close to the 20 us row, and the kick was added for that reason.
 
 A current can only flow in Xkick while kick is above a by a threshold, so the start-up draws nothing once a has risen, and in the schematic's operating point at tt (``make bias-op``, run of 2026-12-24) the drain currents of Xstart, Xkick and Xhold are all below 1e-19 A, the floor of the simulator, with kick at 0 V and p 0.25 V below x.
 

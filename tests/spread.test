@@ -12,7 +12,7 @@ proc run_spread {args} {
 }
 
 proc logs {args} {
-    lmap name $args {file join $::cases spread_$name.log}
+    lmap name $args {file join $::cases spread_$name.txt}
 }
 
 proc extremes {output} {
@@ -65,7 +65,7 @@ foreach {name message} {
 
 test spread-absent {a missing log fails} -body {
     run_spread {*}[logs typical absent]
-} -match glob -result {1 {*no log*spread_absent.log*}}
+} -match glob -result {1 {*no log*spread_absent.txt*}}
 
 test spread-same-corner {one corner given twice fails} -body {
     run_spread {*}[logs typical typical]
