@@ -1,7 +1,7 @@
 Continuous integration
 ======================
 
-``.ci/run`` installs Debian's tcl and tcllib and, from PyPI, numpy 2.4.6 and pytest 9.0.2. It checks that magic, netgen, klayout, ngspice, signoff, tclsh, python3 and patch are on the PATH and that ``PDK_ROOT`` holds sky130A, and then runs ``make test``, ``make all`` (layouts, the two N2/D5 capacitor arrays with their netlists, the bias generator, sizing and quantisation), ``make check-arrays``, ``make check-sizing``, ``signoff run signoff/tiles.toml``, ``make pair-sigma`` and ``signoff run signoff/biquad.toml``, which holds the bias generator (drc, lvs, pex and its two benches at three corners). The sign-off run includes three planted faults, each in a copy of the project: linf_min_max rebuilds both sizing results and runs the checker on them, and dummy_row_removed and guard_ring_removed redraw both arrays and run the structure check on them. ``make pair-sigma`` reads the pair bench's samples from that run. It prints ``signoff/pending`` at the end and fails when any step fails. A verdict of SIGNOFF OPEN passes, because every item that fails under it is listed in ``signoff/pending``.
+``.ci/run`` installs Debian's tcl and tcllib and, from PyPI, numpy 2.4.6 and pytest 9.0.2. It checks that magic, netgen, klayout, ngspice, signoff, tclsh, python3 and patch are on the PATH and that ``PDK_ROOT`` holds sky130A, and then runs ``make test``, ``make all`` (layouts, the two N2/D5 capacitor arrays with their netlists, the bias generator, sizing and quantisation), ``make check-arrays``, ``make check-sizing``, ``signoff run signoff/tiles.toml``, ``make pair-sigma`` and ``signoff run signoff/biquad.toml``, which holds the bias generator (drc, lvs, pex and its two benches at three corners). The tiles sign-off includes three planted faults, each in a copy of the project: linf_min_max rebuilds both sizing results and runs the checker on them, and dummy_row_removed and guard_ring_removed redraw both arrays and run the structure check on them. ``make pair-sigma`` reads the pair bench's samples from the tiles run. It prints ``signoff/pending`` at the end and fails when any step fails. A verdict of SIGNOFF OPEN passes, because every item that fails under it is listed in ``signoff/pending``.
 
 CI must end within 60 minutes on 2 cores, with at least 10 minutes to spare.
 
