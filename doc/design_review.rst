@@ -136,9 +136,12 @@ the design that will add it is given.
      - high
      - The bias is threshold-referenced, a long nfet's Vgs across a
        res_high_po resistor. The typical budget is 132 uA.
-     - Not built yet. The bias generator adds its bench at the three
-       corners and the crossings. The op-amps add the settling bench of both
-       op-amps at ss_cold, and the section adds the supply_current row.
+     - The bias bench in ``signoff/biquad.toml`` gives 0.968 to 1.140 of
+       the nominal output at the three corners on the extracted block, and
+       ``make crossings`` 0.740 to 1.365 over the crossings (runs of
+       2026-12-24, ``doc/bias.rst``). Not built yet for the rest: the
+       op-amps add the settling bench of both op-amps at ss_cold, and the
+       section adds the supply_current row.
    * - DR-10 feedback factor of op-amp 1
      - The built assignment has C10 : C11 : C13 = 1 : 1.756 : 1.756, not the
        1.123 : 1.234 : 1.0 of the assignment in the cascade paper, so op-amp
@@ -164,9 +167,12 @@ the design that will add it is given.
        highest crossing). Both op-amps are sized to settle at the lowest,
        and both cases join the crossings. A temperature-flattening current
        or a class-AB op-amp 2 is the fallback.
-     - Not built yet. The bias generator adds its bench at the crossings,
-       and the op-amps add the settling bench of both op-amps at the lowest
-       crossing. The crossings run outside CI.
+     - ``make crossings`` runs the bias bench at every crossing outside CI.
+       The built bias gives 0.740 at sf, high R, 85 C, 2.7 V and 1.365 at
+       ss, low R, -40 C, 3.3 V (run of 2026-12-24, ``doc/bias.rst``), inside
+       the planned 0.69 and 1.41, so no flattening current was added. Not
+       built yet for the op-amps, which add the settling bench of both
+       op-amps at the lowest crossing.
    * - DR-12 clock budget at 85 C and 2.7 V
      - A 4-bit trim (residual up to 3.5%), the resistor's temperature
        coefficient (+3.2% of period at 85 C) and an uncascoded pfet charging
