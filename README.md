@@ -11,7 +11,7 @@ make          # every layout and netlist, the N2/D5 capacitor arrays and the siz
 make test     # every test
 ```
 
-`make sizing` sizes both filters of `tests/fixtures/` (the 9th-order LPF(N) and the 11th-order HPF(N)) into `build/sizing/`, and `make check-sizing` holds both results to the independent checker. `make arrays` tiles the two charge groups of the committed N2/D5 table (`blocks/tables/n2d5_form_a.json`) into `build/mag/array_g1.mag` and `array_g2.mag` and writes their netlists into `build/tiler/`. `make check-arrays` holds both arrays to the structure rules of the dummy ring, the guard ring and the centroids, with the KLayout deck `tiler/structure.py` run by `$PYTHON_EXE`. `make blocks` draws the bias generator (`blocks/bias.tcl`) from its parts into `build/mag/bias.mag`. `make signoff` runs both sign-off configurations, `signoff/tiles.toml` (the leaf cells and the arrays) and `signoff/biquad.toml` (the section's blocks, so far the bias generator). `make crossings` runs the bias generator's benches at the crossing corners of `signoff/crossings.toml`, outside CI, and prints the spread of its outputs.
+`make sizing` sizes both filters of `tests/fixtures/` (the 9th-order LPF(N) and the 11th-order HPF(N)) into `build/sizing/`, and `make check-sizing` holds both results to the independent checker. `make arrays` tiles the two charge groups of the committed N2/D5 table (`blocks/tables/n2d5_form_a.json`) into `build/mag/array_g1.mag` and `array_g2.mag` and writes their netlists into `build/tiler/`. `make check-arrays` holds both arrays to the structure rules of the dummy ring, the guard ring and the centroids, with the KLayout deck `tiler/structure.py` run by `$PYTHON_EXE`. `make blocks` draws the bias generator (`blocks/bias.tcl`) from its parts into `build/mag/bias.mag`. `make signoff` runs both sign-off configurations, `signoff/tiles.toml` (the leaf cells and the arrays) and `signoff/biquad.toml` (the section's blocks, so far the bias generator). `make crossings` runs the bias generator's benches at the crossing corners of `signoff/crossings.toml`, outside CI, and prints the spread of its outputs. `make bias-op` prints the operating point of the bias schematic at tt with the currents of its start-up devices.
 
 ## Tools
 
