@@ -1,7 +1,7 @@
 Bias generator
 ==============
 
-The bias generator feeds every analog block of the section from one threshold-referenced current. The gate-source voltage of a long nfet (m1) is placed across a res_high_po resistor (r), so the resistor current is I_R = Vgs1 / R. The same current flows in m2 and in the pfet diodes on net p, which mirror it back into m1 and out to the consumers. A beta multiplier was not used because its current follows 1/(mu R^2) and spreads twice as far over the corners. The schematic is ``blocks/bias.spice``, the layout script ``blocks/bias.tcl``, and the parts are named instances of the leaf procedures in ``blocks/bias.library``.
+The bias generator feeds every analog block of the section from one threshold-referenced current. The gate-source voltage of a long nfet (m1) is placed across a res_high_po resistor (r), so the resistor current is I_R = Vgs1 / R. The same current flows in m2 and in the pfet diodes on net p, which mirror it back into m1 and out to the consumers. A beta multiplier was not used because its current follows 1/(mu R^2), and the plan's probe of one drew 0.58 times its typical current at ss_cold and 1.94 times at ff_hot. The schematic is ``blocks/bias.spice``, the layout script ``blocks/bias.tcl``, and the parts are named instances of the leaf procedures in ``blocks/bias.library``.
 
 Ports
 -----
