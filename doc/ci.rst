@@ -61,6 +61,10 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - commit 52a95b7: tcltest (344, with the poly_resistor and mos refusals, the bias parts and block drawn, and the start-up and spread scripts) and pytest (203), the bias generator drawn, tiles sign-off with the two poly resistors, pair sigma, and the biquad sign-off (drc, lvs and pex of the bias generator and its parts, the bias and bias_startup benches at three corners)
      - 458.5
      - 456.4
+   * - 2026-12-24
+     - commit 3a1d043: as above, with nothing else running on the machine (the run of 52a95b7 shared it with crossing runs on the other cores)
+     - 365.6
+     - 367.6
 
 The tiles sign-off alone, ``signoff run signoff/tiles.toml`` with both arrays, took 108.8 s wall and 120.2 s user on two pinned cores at commit eec83d0, 71 s of it the linf_min_max fault. At commit b1787cb the three faults took 60 s together.
 
