@@ -62,7 +62,7 @@ Each run was timed on a clean clone beside a copy of the shared folder, with an 
      - 458.5
      - 456.4
    * - 2026-12-24
-     - commit 3a1d043: as above, with nothing else running on the machine (the run of 52a95b7 shared it with crossing runs on the other cores)
+     - commit 3a1d043: as above, with nothing else running on the machine (the run of 52a95b7 shared it with a biquad sign-off run on the other cores)
      - 365.6
      - 367.6
 
