@@ -90,8 +90,10 @@ proc spread::main {arguments} {
         puts [join [concat $corner [lmap name $figures {format %.3f [dict get $values $name]}]] "  "]
     }
     lassign [spread::extremes $table $figures] low high
-    puts [format "lowest: %.3f, %s at %s" {*}[lreplace $low 1 2 [lindex $low 2] [lindex $low 1]]]
-    puts [format "highest: %.3f, %s at %s" {*}[lreplace $high 1 2 [lindex $high 2] [lindex $high 1]]]
+    foreach label {lowest highest} extreme [list $low $high] {
+        lassign $extreme value corner name
+        puts [format "%s: %.3f, %s at %s" $label $value $name $corner]
+    }
     puts [format "ratio_low = %.4f" [lindex $low 0]]
     puts [format "ratio_high = %.4f" [lindex $high 0]]
 }
